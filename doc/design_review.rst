@@ -1,0 +1,105 @@
+HOIST-stim design review
+========================
+
+The plan was reviewed before any design work by readers who had only the
+specification and the plan. Each finding below came with a failing case that
+was worked through by hand. The fixes are in the architecture, and each line
+names the test or run that covers it. A run marked "not built yet" is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M2 gate switch to vbc as a PMOS with its well at VDDA stalls about
+       0.27 V above vbc at ss, 3.0 V, -20 C, so M1 falls into triode and each
+       unit starts near 30 uA
+     - blocker
+     - hoist_array has a vss port and the switch to vbc is a transmission gate
+       (NMOS on on_h, PMOS on on_hb), the pull-up to VDDA stays PMOS
+     - stim and linearity at the slow corner, settling row
+   * - A clock that stops in STIM leaves 350 uA flowing, since stop and the
+       timeout both need the clock
+     - blocker
+     - hoist_guard forces every shifter to the safe state 3 to 8 us after the
+       last clock edge, rst_n is asynchronous
+     - guard_clock bench at every corner (rows guard_trip, guard_clock_safe,
+       guard_clock_errors)
+   * - VDD lost in STIM leaves the cross-coupled shifters latched with the units
+       on, and VDDA rising with VDD at 0 V leaves them random
+     - major
+     - every shifter takes force from the guard, low outputs mean safe, the short
+       is shifted as shtn, and each shifter powers up with out low
+     - guard_supply and guard_powerup benches at every corner
+   * - The kick estimate leaves out the channel charge of M1 (Cox W L Vov / 3),
+       so a replica sized from Cgd alone cancels a tenth of the kick
+     - major
+     - the replica share is sized by ``make size`` from a one-unit transient
+       (the charge taken from vbp) and an AC measurement of the vbp capacitance
+     - overshoot row at every corner, model_overshoot row (model not built yet)
+   * - Full-scale error has no random budget. MD at a fifth of a unit's area and
+       the NMOS pair give about 5% one sigma
+     - major
+     - a random budget of 1.5% one sigma, MD and the NMOS pair sized for it
+     - model record of full scale over mismatch (not built yet). The 40-sample
+       linearity run at tt gives a full-scale spread of 3.7% one sigma with M1
+       at L = 1 um, see the design notes
+   * - Seven M2 gates falling from VDDA to vbc dump about 0.4 pC into vbc
+     - major
+     - vbc decoupling of 5.4 pF, and the MD cascode biased from a second replica
+       (vbcd) so the vbc step never reaches the vbp diode
+     - settling and overshoot rows at the slow corner
+   * - The headroom stack had no body-effect term for M2, leaving M1 about 30 mV
+       above saturation at ss, -20 C
+     - major
+     - vbc from a stacked replica, M1 copy in triode under a crowded M2 copy,
+       sized by ``make size`` with the body-effect term
+     - compliance row at the slow corner
+   * - A restart after 100 clocks of SHORT returns only about 31% of the charge,
+       a held start repeats pulses, and start with stop on one clock ran to the
+       timeout
+     - major
+     - SHORT lasts the longer of 100 clocks and the STIM before it, start counts
+       only after it was seen low, stop wins
+     - logic bench (rows logic_bench and logic_reset)
+   * - The shifters' worst supply pair (VDDA 3.6 V with VDD 1.62 V at -20 C) was
+       never simulated
+     - major
+     - the shifter and guard block benches run there outside CI, see the
+       crossing record in the design notes
+     - crossing runs of ``benches/blocks``
+   * - With 5 kOhm in parallel with 10 pF the output is at ground 50 ns into GAP,
+       so a check of the output voltage in SHORT could not fail
+     - minor
+     - the short's gate is checked in SHORT instead (check_short_closed)
+     - stim bench, balance bench (not built yet)
+   * - Swapping the one-share and four-share segments moves no figure, since
+       every bench ran code 7
+     - minor
+     - a codes bench at codes 1 and 4
+     - codes bench (not built yet)
+   * - The run-time budget had no room for faults or the build
+     - minor
+     - linearity in one short transient per sample, faults aimed at rows held
+       at one corner
+     - CI's own time, printed by ``.ci/run``
+   * - Kind models has no DRC, LVS or extraction, so rows marked extracted would
+       run on a netlist that nothing matched
+     - major
+     - a configuration of kind analog for the drawn hoist_core
+     - hoist_core analog configuration (not built yet)
+   * - The shifter crossing names fs as the case where the PMOS is strongest,
+       but with a slow NMOS at 1.62 V against a fast PMOS at 3.6 V the other
+       skew is the hard one. The passives were never crossed against the
+       transistors.
+     - major
+     - the crossings run both skews (sf and fs) at -20 C, VDDA 3.6 V and VDD
+       1.62 V. In this kit's model files the g5v0d10v5 parameters of ``sf``
+       give the NMOS a lower threshold and higher mobility, so ``fs`` is the
+       slow-NMOS case here. The guard also runs slow transistors with low
+       resistors and capacitors, and fast transistors with high ones.
+     - crossing runs of ``benches/blocks``, recorded in the design notes

@@ -1,0 +1,134 @@
+* HOIST-stim unit array: seven 50 uA cascode units and their gate switches
+.subckt hoist_array vdda vss vbp vbc on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6 iarr
+
+* unit 0
+Xm1_0a x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_0b x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_0c x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_0d x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_0e x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_0a iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_0b iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_0c iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_0d iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_0e iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_0 g0 on_h0 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_0 g0 on_hb0 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_0 g0 on_h0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 1
+Xm1_1a x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_1b x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_1c x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_1d x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_1e x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_1a iarr g1 x1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_1b iarr g1 x1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_1c iarr g1 x1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_1d iarr g1 x1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_1e iarr g1 x1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_1 g1 on_h1 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_1 g1 on_hb1 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_1 g1 on_h1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 2
+Xm1_2a x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_2b x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_2c x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_2d x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_2e x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_2a iarr g2 x2 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_2b iarr g2 x2 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_2c iarr g2 x2 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_2d iarr g2 x2 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_2e iarr g2 x2 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_2 g2 on_h2 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_2 g2 on_hb2 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_2 g2 on_h2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 3
+Xm1_3a x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_3b x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_3c x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_3d x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_3e x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_3a iarr g3 x3 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_3b iarr g3 x3 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_3c iarr g3 x3 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_3d iarr g3 x3 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_3e iarr g3 x3 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_3 g3 on_h3 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_3 g3 on_hb3 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_3 g3 on_h3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 4
+Xm1_4a x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_4b x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_4c x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_4d x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_4e x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_4a iarr g4 x4 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_4b iarr g4 x4 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_4c iarr g4 x4 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_4d iarr g4 x4 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_4e iarr g4 x4 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_4 g4 on_h4 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_4 g4 on_hb4 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_4 g4 on_h4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 5
+Xm1_5a x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_5b x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_5c x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_5d x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_5e x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_5a iarr g5 x5 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_5b iarr g5 x5 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_5c iarr g5 x5 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_5d iarr g5 x5 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_5e iarr g5 x5 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_5 g5 on_h5 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_5 g5 on_hb5 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_5 g5 on_h5 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* unit 6
+Xm1_6a x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_6b x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_6c x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_6d x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_6e x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm2_6a iarr g6 x6 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_6b iarr g6 x6 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_6c iarr g6 x6 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_6d iarr g6 x6 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_6e iarr g6 x6 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xsn_6 g6 on_h6 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
+Xsp_6 g6 on_hb6 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
+Xpu_6 g6 on_h6 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+
+* dummy units at the array ends, held off
+Xdm1_0a xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_0b xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_0c xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_0d xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_0e xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm2_0a xd0 vdda xd0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_0b xd0 vdda xd0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_0c xd0 vdda xd0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_0d xd0 vdda xd0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_0e xd0 vdda xd0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm1_1a xd1 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_1b xd1 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_1c xd1 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_1d xd1 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm1_1e xd1 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xdm2_1a xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_1b xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_1c xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_1d xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xdm2_1e xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+
+* wire estimates
+Cw_x vbp vss 100f
+Cw_iarr iarr vss 150f
+.ends hoist_array
