@@ -7,7 +7,7 @@ TEMP ?= 27
 CODE ?= 7
 BENCH_DIR = build/bench/$(CORNER)_$(VDDA)V_$(TEMP)C_code$(CODE)
 
-.PHONY: all tables size rtl bench test signoff layout model clean
+.PHONY: all tables size rtl bench crossings test signoff layout model clean
 
 all: size rtl
 
@@ -26,6 +26,9 @@ build/hoist_seq.vvp: rtl/hoist_seq.sv
 bench: rtl
 	$(PYTHON) tools/run_deck.py benches/stim.sp --process $(CORNER) --vdda $(VDDA) --vddd $(VDDD) \
 		--temp $(TEMP) --param code=$(CODE) --out $(BENCH_DIR) --post stim
+
+crossings: rtl
+	$(PYTHON) tools/crossings.py
 
 test:
 	$(PYTHON) -m pytest -q tests

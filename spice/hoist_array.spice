@@ -1,20 +1,20 @@
-* HOIST-stim unit array: seven 50 uA cascode units and their gate switches
+* HOIST-stim unit array, seven 50 uA cascode units with their gate switches
 .subckt hoist_array vdda vss vbp vbc on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6 iarr
 
 * unit 0
-Xm1_0a x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+Xm1_0a x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ five MD fingers, 50 uA at 0.2 V overdrive
 Xm1_0b x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_0c x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_0d x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_0e x0 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
-Xm2_0a iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xm2_0a iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58} $ five MD cascode fingers, L = 1 um for output resistance
 Xm2_0b iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
 Xm2_0c iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
 Xm2_0d iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
 Xm2_0e iarr g0 x0 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
-Xsn_0 g0 on_h0 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58}
-Xsp_0 g0 on_hb0 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
-Xpu_0 g0 on_h0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
+Xsn_0 g0 on_h0 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*0.29} as={sw_n_w*0.29} pd={2*sw_n_w+0.58} ps={2*sw_n_w+0.58} $ passes vbc near 1.35 V at ss
+Xsp_0 g0 on_hb0 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58} $ passes vbc near 2.15 V at ff
+Xpu_0 g0 on_h0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58} $ turns off before the NMOS turns on
 
 * unit 1
 Xm1_1a x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -129,6 +129,6 @@ Xdm2_1d xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={md
 Xdm2_1e xd1 vdda xd1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
 
 * wire estimates
-Cw_x vbp vss 100f
+Cw_vbp vbp vss 100f
 Cw_iarr iarr vss 150f
 .ends hoist_array

@@ -1,33 +1,73 @@
 * HOIST-stim input mirror and cascode bias
 .subckt hoist_mirror vdda vss iref vbp vbc ibg
 
-* NMOS input pair, long for matching and output resistance
-Xn0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_w} L={mn_l} ad={mn_w*0.29} as={mn_w*0.29} pd={2*mn_w+0.58} ps={2*mn_w+0.58}
-Xn1 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_w} L={mn_l} ad={mn_w*0.29} as={mn_w*0.29} pd={2*mn_w+0.58} ps={2*mn_w+0.58}
-Xn2 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_w} L={mn_l} ad={mn_w*0.29} as={mn_w*0.29} pd={2*mn_w+0.58} ps={2*mn_w+0.58}
-* 1 uA guard bias, a tenth of the input device
-Xn3 ibg iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_w/10} L={mn_l} ad={mn_w*0.029} as={mn_w*0.029} pd={mn_w/5+0.58} ps={mn_w/5+0.58}
+* NMOS input diode and sinks, ten 1 uA fingers each
+Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 4 um for matching
+Xn0_1 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_2 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_3 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_4 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_5 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_6 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_7 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_8 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn0_9 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+
+Xn1_0 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ MD branch sink
+Xn1_1 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_2 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_3 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_4 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_5 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_6 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_7 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_8 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn1_9 vbp iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+
+Xn2_0 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ vbc replica sink
+Xn2_1 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_2 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_3 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_4 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_5 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_6 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_7 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_8 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn2_9 vbc iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+
+Xn4_0 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ vbcd replica sink
+Xn4_1 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_2 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_3 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_4 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_5 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_6 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_7 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_8 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+Xn4_9 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
+
+* guard bias, one finger of the input diode
+Xn3 ibg iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ 1 uA, same finger so the ratio holds at every corner
 
 * MD branch, a fifth of a unit, diode-connected through its cascode
-Xmd xd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
-Xmdc vbp vbcd xd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}
+Xmd xd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ one unit finger, 10 uA at the unit's density
+Xmdc vbp vbcd xd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58} $ one cascode finger, holds xd at the units' X
 
-* vbc replica: wide M1 copy in triode under a narrow M2 copy
-Xb1a xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+* vbc replica: two M1 fingers in triode under a crowded M2 copy
+Xb1a xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ twice MD at 10 uA, about 60 mV source-drain
 Xb1b xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
-Xb2 vbc vbc xb vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58}
+Xb2 vbc vbc xb vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58} $ narrow, its extra VSG sets M1's headroom
 
-* second vbc replica for the MD cascode alone, so that the charge the unit
-* switches dump into vbc at turn-on never reaches the vbp diode
-Xn4 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_w} L={mn_l} ad={mn_w*0.29} as={mn_w*0.29} pd={2*mn_w+0.58} ps={2*mn_w+0.58}
-Xd1a xbd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
+* The MD cascode takes its gate from a second replica, so the charge that the
+* unit switches dump into vbc at turn-on never reaches the vbp diode.
+Xd1a xbd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ as Xb1a
 Xd1b xbd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
-Xd2 vbcd vbcd xbd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58}
-Xcbcd vbcd vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+Xd2 vbcd vbcd xbd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58} $ as Xb2
 
-* decoupling to VDDA, the rail that both gates are referred to
-Xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W={cbp_side} L={cbp_side} MF={cbp_mf}
-Xcbc vbc vdda sky130_fd_pr__cap_mim_m3_1 W={cbc_side} L={cbc_side} MF={cbc_mf}
+* decoupling to VDDA, the rail both gates are referred to
+Xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W={cbp_side} L={cbp_side} MF={cbp_mf} $ 5.4 pF, vbp time constant near 100 ns
+Xcbc vbc vdda sky130_fd_pr__cap_mim_m3_1 W={cbc_side} L={cbc_side} MF={cbc_mf} $ 5.4 pF against the M2 gate step
+Xcbcd vbcd vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF, quiet node, filtering only
 
 * wire estimates
 Cw_vbp vbp vss 50f

@@ -193,7 +193,8 @@ def pick(tables, corner="tt"):
 
     # NMOS input pair
     sizes["mn_l"] = 4.0
-    sizes["mn_w"] = snap(REFERENCE / density(nfet, 4.0, MIRROR_OVERDRIVE))
+    # ten fingers carry the reference, so the 1 uA guard bias is one finger of the same width
+    sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, 4.0, MIRROR_OVERDRIVE))
 
     # fixed choices: decoupling, switches
     sizes.update(FIXED)
