@@ -2,7 +2,7 @@
 .subckt hoist_mirror vdda vss iref vbp vbc ibg
 
 * NMOS input diode and sinks, ten 1 uA fingers each
-Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 4 um for matching
+Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 8 um for matching and VDS error
 Xn0_1 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_2 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_3 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}

@@ -192,9 +192,10 @@ def pick(tables, corner="tt"):
     sizes["mb2_w"] = snap(sizes["mdc_w"] / crowding)
 
     # NMOS input pair
-    sizes["mn_l"] = 4.0
+    # L = 8 um keeps the sinks' VDS (up to 1.4 V above the diode's) within 1% of full scale
+    sizes["mn_l"] = 8.0
     # ten fingers carry the reference, so the 1 uA guard bias is one finger of the same width
-    sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, 4.0, MIRROR_OVERDRIVE))
+    sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, 8.0, MIRROR_OVERDRIVE))
 
     # fixed choices: decoupling, switches
     sizes.update(FIXED)
