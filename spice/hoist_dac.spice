@@ -22,4 +22,21 @@ Xls_shtn vdda vddd vss shtn force shtn_h shtn_hb hoist_ls
 
 * The clock shifter is never forced, so the guard always sees the clock.
 Xls_clk vdda vddd vss clk vss clk_h clk_hb hoist_ls
+
+* wire estimates on the shifter outputs and the force net
+Cw_force force vss 100f
+Cw_on0 on_h0 vss 30f
+Cw_on1 on_h1 vss 30f
+Cw_on2 on_h2 vss 30f
+Cw_on3 on_h3 vss 30f
+Cw_on4 on_h4 vss 30f
+Cw_on5 on_h5 vss 30f
+Cw_on6 on_h6 vss 30f
+Cw_pre0 pre_h0 vss 30f
+Cw_pre1 pre_h1 vss 30f
+Cw_pre2 pre_h2 vss 30f
+Cw_oen oen_h vss 50f
+Cw_oenb oen_hb vss 50f
+Cw_shtn shtn_hb vss 50f
+Cw_clk clk_h vss 30f
 .ends hoist_dac

@@ -50,3 +50,31 @@ The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hois
 ## Run time
 
 The stim bench took 4 min 48 s at tt with a 10 ns step limit over the whole 234 us run, and 6 min 34 s with the real guard. Each clock edge costs about 60 time points in the hd buffers and shifters and 30 more in the guard's delay nodes. A pulse source whose corners hold the step at 10 ns for 5 us around the stimulation entry, with 100 ns elsewhere, leaves the stim run near 7 min at tt. This is above the 2 min a transient of the plan's run-time table, and is open.
+
+## Guard bias 25% low at the slow corner
+
+The first mirror made the guard's 1 uA from one NMOS a tenth as wide as the input diode. That width falls in another model bin, and ibg came out at 0.83 uA (tt), 0.75 uA (ss, -20 C) and 0.91 uA (ff, 85 C) in an operating point of the mirror. The whole-circuit guard benches at the slow corner then tripped 9.25 us after the last clock edge and 8.75 us after VDD was lost (`signoff run signoff/hoist_stim.toml`, the first run), against 3 to 8 us. The block bench had not shown it, since it feeds the guard from its own stand-in.
+
+Fix: the input diode and each 10 uA sink are ten identical fingers, and ibg is one more of them. ibg is now 1.006 uA to 1.009 uA at all three corners, and the slow-corner trips are 7.13 us (clock stopped) and 6.67 us (VDD lost) in the second sign-off run.
+
+## Full scale at the fast corner
+
+With the NMOS pair at L = 4 um the second sign-off run gave +2.12% full-scale error at the fast corner, past the 2% stretch row. The MD sink sits at vbp, up to 1.4 V above the diode's VDS. At L = 8 um an operating point of the mirror and array gives +0.7% (tt), +0.3% (ss) and +1.0% (ff), output at VDDA - 0.7 V.
+
+## Crossings
+
+`make crossings` (`tools/crossings.py`) runs the shifter and guard block benches and the compliance bench once at the crossings of the ranges, outside CI, on the schematic. The last run gave:
+
+| crossing | shifter | guard trip (us) | compliance droop (%) |
+|---|---|---|---|
+| tt, 3.3 V, 1.8 V, 27 C | flips, forced low | 4.89 | 0.42 |
+| ss, 3.0 V, 1.62 V, -20 C, high R and C | flips, forced low | 6.20 | 0.36 |
+| ff, 3.6 V, 1.98 V, 85 C, low R and C | flips, forced low | 3.72 | not run |
+| ss, 3.0 V, 1.62 V, -20 C, low R and C | flips, forced low | 4.93 | 0.34 |
+| ff, 3.0 V, 1.62 V, 85 C | flips, forced low | 4.32 | 0.40 |
+| ff, 3.0 V, 1.62 V, 85 C, high R and C | flips, forced low | 4.82 | 0.41 |
+| ss, 3.6 V, 1.62 V, -20 C | flips, forced low | 5.34 | not run |
+| sf, 3.6 V, 1.62 V, -20 C | flips, forced low | 4.61 | not run |
+| fs, 3.6 V, 1.62 V, -20 C | flips, forced low | 5.56 | not run |
+
+In this kit's model files the g5v0d10v5 parameters of `sf` lower the NMOS threshold by 45 mV and raise its mobility by 5%, and slow the PMOS. So `fs` is the slow-NMOS, fast-PMOS skew here, the hard case for a cross-coupled shifter, and both skews are run. The guard's hold capacitor is a MIM, whose value moves with the capacitor corner (+11.5% at high), so the slow transistors are also crossed with low R and C and the fast ones with high R and C. Nothing failed at a crossing, so no crossing was added as a row.
