@@ -36,9 +36,30 @@ Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in `signoff run signoff/hoist_stim.toml` on the commit that carries this table. No layout is drawn yet, so the rows that the specification holds on the extracted layout are judged on the schematic and stay open. The typical corner is tt, 3.3 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C.
+Every figure below comes from the schematic, with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification holds on the extracted layout are judged on the schematic until the core is drawn (the `layout` row of `signoff/pending`). The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-RESULTS_TABLE
+Sign-off run on the sources of this commit, 2026-12-20: `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (model and flow rows not built). A figure in parentheses was printed by the same run at a corner where the row is not held.
+
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| full scale, code 7 against 35 x iref | within 5% (stretch 2%) | +0.88% | +0.46% | +1.27% | met on the schematic, stretch met |
+| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.022 LSB | | met on the schematic, layout not drawn |
+| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.020 LSB | | met on the schematic, layout not drawn |
+| compliance, 0 V to VDDA - 0.7 V, code 7 | at most 1% | | 0.38% | | met on the schematic, layout not drawn |
+| turn-on overshoot, code 7 | at most 8% (stretch 4%) | 0.08% | 0.05% | 0.12% | met on the schematic, stretch met, layout not drawn |
+| settled within 1% | at most 5 us | (0.30 us) | 0.31 us | (0.28 us) | met on the schematic, layout not drawn |
+| quiescent current, output off | at most 60 uA | 33.3 uA | (32.9 uA) | (34.0 uA) | met on the schematic |
+| whole-circuit function checks | 0 failed | 0 | 0 | 0 | met on the schematic |
+| sequencer bench (Icarus) | 0 failed | 0 of 74,714 checks | | | met |
+| unknown output bits after reset (Icarus) | 0 | 0 | | | met |
+| guard trip, clock stopped in STIM | 3 to 8 us | 5.86 us | 7.18 us | 4.64 us | met on the schematic |
+| guard trip, VDD lost in STIM | 3 to 8 us | 5.86 us | 6.69 us | 4.64 us | met on the schematic |
+| load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | met on the schematic |
+| VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | met on the schematic |
+| model against transistor overshoot | at most 2 pp | | | | not built |
+| flow route and slack of hoist_seq | 0 violations, no negative slack | | | | not built |
+
+The pre-bias lands vbp on its bias: in the stim bench at tt without the pre-bias (pre inputs held low, run outside sign-off with `tools/run_deck.py`) the overshoot was 1.03% and the excess charge 4 pC higher than with it (0.16%), before the NMOS pair was lengthened to 8 um.
 
 Figures not yet met, and parts not built yet, are listed in `signoff/pending`.
 
