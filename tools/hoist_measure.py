@@ -50,7 +50,7 @@ class Waveform:
         if self.time.size < 2:
             raise MeasureError(f"{source}: fewer than two samples")
 
-        # ngspice can write one time point twice at a breakpoint; keep the later sample
+        # ngspice can write one time point twice at a breakpoint. The later sample is kept.
         repeated = np.flatnonzero(np.diff(self.time) == 0)
         if repeated.size:
             keep = np.ones(self.time.size, dtype=bool)

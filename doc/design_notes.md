@@ -49,7 +49,7 @@ The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hois
 
 ## Run time
 
-The stim bench took 4 min 48 s at tt with a 10 ns step limit over the whole 234 us run, and 6 min 34 s with the real guard. Each clock edge costs about 60 time points in the hd buffers and shifters and 30 more in the guard's delay nodes. A pulse source whose corners hold the step at 10 ns for 5 us around the stimulation entry, with 100 ns elsewhere, leaves the stim run near 7 min at tt. This is above the 2 min a transient of the plan's run-time table, and is open.
+The stim bench took 4 min 48 s at tt with a 10 ns step limit over the whole 234 us run, and 6 min 34 s with the real guard. Each clock edge costs about 60 time points in the hd buffers and shifters and 30 more in the guard's delay nodes. A pulse source whose corners hold the step at 10 ns for 5 us around the stimulation entry, with 100 ns elsewhere, leaves the stim run near 7 min at tt. This is above the 2 min a transient of the plan's run-time table, and is open. A whole `.ci/run` on a clean clone took 731 s on 8 cores, the sign-off part running the three stim corners side by side.
 
 ## Guard bias 25% low at the slow corner
 
