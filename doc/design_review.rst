@@ -45,9 +45,9 @@ names the test or run that covers it. A run marked "not built yet" is listed in
        the NMOS pair give about 5% one sigma
      - major
      - a random budget of 1.5% one sigma, MD and the NMOS pair sized for it
-     - model record of full scale over mismatch (not built yet). The 40-sample
-       linearity run at tt gives a full-scale spread of 3.7% one sigma with M1
-       at L = 1 um, see the design notes
+     - model record of full scale over mismatch (not built yet). The 40
+       linearity samples at the slow corner give the code 7 current 1.49% one
+       sigma in the last sign-off run, see the design notes
    * - Seven M2 gates falling from VDDA to vbc dump about 0.4 pC into vbc
      - major
      - vbc decoupling of 5.4 pF, and the MD cascode biased from a second replica

@@ -32,7 +32,7 @@ Fix: M1 at L = 2 um and M2 at L = 1 um. An operating-point sweep at tt then gave
 
 ## Random full-scale error
 
-The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma, against the 1.5% random budget. MD and the NMOS pair set it. M1 at L = 2 um quadruples MD's area. The budget is held by the model record, which is not built yet.
+The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma, against the 1.5% random budget. MD and the NMOS pair set it. M1 at L = 2 um quadruples MD's area, and the NMOS pair went to L = 8 um. The 40 samples of the linearity bench at the slow corner in the last sign-off run (`signoff run signoff/hoist_stim.toml`) give the code 7 current a spread of 1.49% one sigma (mean 351.3 uA), just inside the budget. The budget itself is held by the model record, which is not built yet.
 
 ## Co-simulation traps
 
