@@ -16,7 +16,7 @@ Xsn_0 g0 on_h0 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_0 g0 on_hb0 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58} $ passes vbc near 2.15 V at ff
 Xpu_0 g0 on_h0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58} $ turns off before the NMOS turns on
 
-* unit 1
+* unit 1, sized as unit 0
 Xm1_1a x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_1b x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_1c x1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -31,7 +31,7 @@ Xsn_1 g1 on_h1 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_1 g1 on_hb1 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_1 g1 on_h1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* unit 2
+* unit 2, sized as unit 0
 Xm1_2a x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_2b x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_2c x2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -46,7 +46,7 @@ Xsn_2 g2 on_h2 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_2 g2 on_hb2 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_2 g2 on_h2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* unit 3
+* unit 3, sized as unit 0
 Xm1_3a x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_3b x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_3c x3 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -61,7 +61,7 @@ Xsn_3 g3 on_h3 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_3 g3 on_hb3 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_3 g3 on_h3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* unit 4
+* unit 4, sized as unit 0
 Xm1_4a x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_4b x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_4c x4 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -76,7 +76,7 @@ Xsn_4 g4 on_h4 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_4 g4 on_hb4 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_4 g4 on_h4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* unit 5
+* unit 5, sized as unit 0
 Xm1_5a x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_5b x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_5c x5 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -91,7 +91,7 @@ Xsn_5 g5 on_h5 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_5 g5 on_hb5 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_5 g5 on_h5 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* unit 6
+* unit 6, sized as unit 0
 Xm1_6a x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_6b x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xm1_6c x6 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -106,7 +106,7 @@ Xsn_6 g6 on_h6 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_w*
 Xsp_6 g6 on_hb6 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_6 g6 on_h6 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* dummy units at the array ends, held off
+* dummy units at the array ends, held off, unit fingers so the edge units see the same neighbours
 Xdm1_0a xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xdm1_0b xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xdm1_0c xd0 vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}

@@ -8,7 +8,7 @@ Xsn_0 gr0 pre_h0 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_
 Xsp_0 gr0 pre_hb0 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_0 gr0 pre_h0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* segment of 2 unit shares
+* segment of 2 unit shares, share fingers and switches as segment 0
 Xr_1_0 xr1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_w} L={share_l} ad={share_w*0.29} as={share_w*0.29} pd={2*share_w+0.58} ps={2*share_w+0.58}
 Xr_1_1 xr1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_w} L={share_l} ad={share_w*0.29} as={share_w*0.29} pd={2*share_w+0.58} ps={2*share_w+0.58}
 Xrc_1_0 vbp gr1 xr1 vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_c_w} L={share_c_l} ad={share_c_w*0.29} as={share_c_w*0.29} pd={2*share_c_w+0.58} ps={2*share_c_w+0.58}
@@ -17,7 +17,7 @@ Xsn_1 gr1 pre_h1 vbc vss sky130_fd_pr__nfet_g5v0d10v5 W={sw_n_w} L=0.5 ad={sw_n_
 Xsp_1 gr1 pre_hb1 vbc vdda sky130_fd_pr__pfet_g5v0d10v5 W={sw_p_w} L=0.5 ad={sw_p_w*0.29} as={sw_p_w*0.29} pd={2*sw_p_w+0.58} ps={2*sw_p_w+0.58}
 Xpu_1 gr1 pre_h1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={pu_w} L=0.5 ad={pu_w*0.29} as={pu_w*0.29} pd={2*pu_w+0.58} ps={2*pu_w+0.58}
 
-* segment of 4 unit shares
+* segment of 4 unit shares, share fingers and switches as segment 0
 Xr_2_0 xr2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_w} L={share_l} ad={share_w*0.29} as={share_w*0.29} pd={2*share_w+0.58} ps={2*share_w+0.58}
 Xr_2_1 xr2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_w} L={share_l} ad={share_w*0.29} as={share_w*0.29} pd={2*share_w+0.58} ps={2*share_w+0.58}
 Xr_2_2 xr2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={share_w} L={share_l} ad={share_w*0.29} as={share_w*0.29} pd={2*share_w+0.58} ps={2*share_w+0.58}
