@@ -1,5 +1,6 @@
 # HOIST-stim
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 VDDA ?= 3.3
 VDDD ?= 1.8
@@ -37,7 +38,17 @@ test:
 signoff: rtl
 	signoff run signoff/hoist_stim.toml
 
-layout model:
+layout: build/layout/hoist_core.gds doc/hoist_core.png
+	signoff run signoff/hoist_core.toml
+
+# Magic's device generators draw the core from the sizes of this run
+build/layout/hoist_core.gds: layout/hoist_core.tcl spice/hoist_sizes.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hoist_core.tcl
+
+doc/hoist_core.png: build/layout/hoist_core.gds layout/plot_core.py
+	$(KLAYOUT_PYTHON) layout/plot_core.py $< $@
+
+model:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

@@ -9,7 +9,7 @@ HOIST-stim linearity bench: DAC held in stimulation, output at 2.3 V, codes 0 to
 .include spice/hoist_core.spice
 .include spice/hoist_dac.spice
 .option num_threads=1
-.param settle=8u step=6u
+.param settle=8u step=3u
 
 * supplies and reference as in the stim bench
 Vdda vdda_src 0 pwl(0 0 1u {vdd})
@@ -62,7 +62,7 @@ Vout vout 0 2.3
 .save v(codeval) i(vmout)
 
 .control
-tran 10n 56u 0 100n
+tran 10n 32u 0 100n
 let iout = i(vmout)
 let code = v(codeval)
 set wr_singlescale

@@ -9,60 +9,28 @@ HOIST-stim stim bench: whole DAC with its sequencer, setup, 100 us stimulation, 
 .include spice/hoist_core.spice
 .include spice/hoist_dac.spice
 .include benches/hoist_seq_io.inc
+.include benches/hoist_pulse.inc
 .option num_threads=1
 .param code=7
 
-* supplies, 1 ohm source resistance, ramped at power-up
-Vdda vdda_src 0 pwl(0 0 1u {vdd})
-Rdda vdda_src vdda 1
-Vddd vddd_src 0 pwl(0 0 1u {vddd})
-Rddd vddd_src vddd 1
-
-* 10 uA bench reference from its own rail, 50 MOhm source impedance
-Vrail rail 0 {vdd}
-Iref rail iref_src pwl(0 0 1u 10u)
-Rref rail iref_src 50Meg
-Vmref iref_src iref 0
-
-* 1 MHz clock and controls through 1 kOhm with 5 ns edges
-Vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u)
-Rclk clk_src clk 1k
-Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddd})
-Rrst rst_src rst_n 1k
-Vstart start_src 0 pwl(0 0 5.3u 0 5.305u {vddd} 8.3u {vddd} 8.305u 0)
-Rstart start_src start 1k
+* stop raised for the edge at 122.5 us, 100 clocks of stimulation
 Vstop stop_src 0 pwl(0 0 122.3u 0 122.305u {vddd} 125.3u {vddd} 125.305u 0)
-Rstop stop_src stop 1k
-Vc0 c0_src 0 {vddd*(code-2*floor(code/2))}
-Rc0 c0_src code0 1k
-Vc1 c1_src 0 {vddd*(floor(code/2)-2*floor(code/4))}
-Rc1 c1_src code1 1k
-Vc2 c2_src 0 {vddd*floor(code/4)}
-Rc2 c2_src code2 1k
-Vcode codeval 0 {code}
 
-* sequencer and clock buffer
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/hoist_seq.vvp"]
-Xseq vddd 0 clk rst_n start stop code0 code1 code2 on0 on1 on2 on3 on4 on5 on6 pre0 pre1 pre2 oen shtn tmo hoist_seq_io
-Xclkbuf clk 0 0 vddd vddd clk_dac sky130_fd_sc_hd__buf_2
 
-* DAC and electrode load, 5 kOhm in parallel with 10 pF
-Xdut vdda vddd 0 iref iout clk_dac on0 on1 on2 on3 on4 on5 on6 pre0 pre1 pre2 oen shtn hoist_dac
-Cload iout 0 10p
-Rload iout load_m 5k
+* electrode load, 5 kOhm in parallel with 10 pF
+Cload term 0 10p
+Rload term load_m 5k
 Vmload load_m 0 0
 
-* time-step limiter: its corners hold the step at 10 ns for 5 us around the
-* edge that enters stimulation (22.5 us), the step may be 100 ns elsewhere
-Vtick tick 0 pulse(0 1 22.4u 10n 10n 0 20n 255)
-Rtick tick 0 1Meg
-
 .save v(clk_dac) v(start) v(stop) v(vddd) v(vdda) v(xdut.shtn_hb) v(tmo) v(codeval)
-.save i(vmload) i(vmref) i(vdda) i(vddd)
+.save v(xdut.vbp) v(xdut.vbc)
+.save i(vmload) i(vterm) i(vmref) i(vdda) i(vddd)
 
 .control
 tran 10n 234u 0 100n
 let iload = i(vmload)
+let iterm = i(vterm)
 let iref = i(vmref)
 let clk = v(clk_dac)
 let start = v(start)
@@ -73,8 +41,10 @@ let idd = -i(vdda) - i(vddd)
 let shortgate = v(xdut.shtn_hb)
 let tmo = v(tmo)
 let code = v(codeval)
+let vbp = v(xdut.vbp)
+let vbc = v(xdut.vbc)
 set wr_singlescale
 set wr_vecnames
-wrdata stim.dat iload iref clk start stop vddd vdda idd shortgate tmo code
+wrdata stim.dat iload iterm iref clk start stop vddd vdda idd shortgate tmo code vbp vbc
 .endc
 .end

@@ -76,12 +76,13 @@ names the test or run that covers it. A run marked "not built yet" is listed in
        so a check of the output voltage in SHORT could not fail
      - minor
      - the short's gate is checked in SHORT instead (check_short_closed)
-     - stim bench, balance bench (not built yet)
+     - stim bench, balance bench (rows balance_residual and
+       balance_gap_current)
    * - Swapping the one-share and four-share segments moves no figure, since
        every bench ran code 7
      - minor
      - a codes bench at codes 1 and 4
-     - codes bench (not built yet)
+     - codes bench (codes rows), planted fault prebias_segments_swapped
    * - The run-time budget had no room for faults or the build
      - minor
      - linearity in one short transient per sample, faults aimed at rows held
@@ -91,7 +92,8 @@ names the test or run that covers it. A run marked "not built yet" is listed in
        run on a netlist that nothing matched
      - major
      - a configuration of kind analog for the drawn hoist_core
-     - hoist_core analog configuration (not built yet)
+     - ``signoff/hoist_core.toml`` (DRC, LVS, extraction with resistance,
+       row unit_match)
    * - The shifter crossing names fs as the case where the PMOS is strongest,
        but with a slow NMOS at 1.62 V against a fast PMOS at 3.6 V the other
        skew is the hard one. The passives were never crossed against the
@@ -103,3 +105,71 @@ names the test or run that covers it. A run marked "not built yet" is listed in
        slow-NMOS case here. The guard also runs slow transistors with low
        resistors and capacitors, and fast transistors with high ones.
      - crossing runs of ``benches/blocks``, recorded in the design notes
+
+Second round
+------------
+
+The first cut's stim deck was run again with the DAC's terminal current
+probed and vbp, vbc and iarr saved, with and without the pre-bias, and the
+revised plan and the first cut were read once more against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - iarr floats near 2 V while the output is off, and the output switch
+       dumps it into the load, 2.85 mA at the terminal for about 1 ns at tt
+     - major
+     - an NMOS clamp holds iarr at ground while the short is closed and opens
+       with it, one clock before STIM
+     - stim and codes benches, terminal_peak_pct and rows terminal_charge and
+       codes_terminal_charge
+   * - The seven M2 gates lift vbc by 237 mV against a 25 mV budget, and the
+       units start about 30% low
+     - major
+     - one MIM per unit share from vbc to its pre_h segment pulls the gates'
+       charge back out of vbc at the STIM edge
+     - vbc_step_mv printed by stim and codes, rows terminal_charge and
+       codes_terminal_charge
+   * - The pre-bias lands vbp about 20 mV above its bias, as far off as the
+       uncompensated kick, and makes the terminal charge worse
+     - major
+     - ``make size`` takes the share from switch-on transients at three
+       corners, centred between the corners
+     - rows vbp_landing and codes_vbp_landing at every corner
+   * - A balance row of 1% could never be met, since the electrode discharges
+       through the tissue resistance (exp(-T/RC) is about 82% after 100 us)
+     - blocker
+     - the residual is held within 1 point of an ideal short's exp(-T/RC), and
+       the terminal current within 1 uA in GAP, at the slow corner. The short
+       stays closed in IDLE, so balance completes between pulses.
+     - balance bench (rows balance_residual and balance_gap_current)
+   * - The core's own row could not fail with capacitance-only extraction, and
+       two units' drains crossed give the same netlist
+     - major
+     - the core is extracted with resistance and its row is the worst unit
+       against the mean at 2.3 V; the layout fault is one that LVS shows
+     - ``signoff/hoist_core.toml`` (row unit_match, fault
+       md_cascode_gate_line)
+   * - Stim, codes and balance at every corner, with the model's transients,
+       pass 30 minutes of CI
+     - major
+     - codes end 4.5 us into GAP, balance runs at one corner with a 20 us
+       pulse
+     - CI's own time, recorded in the design notes
+   * - The terminal charge budget left out the DAC's own output node, about
+       1 pC whatever the remedies
+     - minor
+     - a budget line for the output node; the clamp released with the short
+     - row terminal_charge, still unmet at tt and slow (see the design notes
+       and ``signoff/pending``)
+   * - Swapping the one-share and two-share segments adds one share at code 1,
+       which a 5 mV row passes
+     - minor
+     - the one-share and four-share swap is the planted fault, three shares
+       at code 1
+     - codes bench, planted fault prebias_segments_swapped

@@ -1,8 +1,8 @@
 * HOIST-stim analog top: mirror, core, output switch, guard and level shifters
 .subckt hoist_dac vdda vddd vss iref iout clk on0 on1 on2 on3 on4 on5 on6 pre0 pre1 pre2 oen shtn
 
-Xmirror vdda vss iref vbp vbc ibg hoist_mirror
-Xcore vdda vss vbp vbc on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6 pre_h0 pre_h1 pre_h2 pre_hb0 pre_hb1 pre_hb2 iarr hoist_core
+Xmirror vdda vss iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2 hoist_mirror
+Xcore vdda vss vbp vbc vbcd on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6 pre_h0 pre_h1 pre_h2 pre_hb0 pre_hb1 pre_hb2 iarr hoist_core
 Xoutsw vdda vss iarr iout oen_h oen_hb shtn_h shtn_hb hoist_outsw
 Xguard vdda vss ibg clk_h force hoist_guard
 

@@ -1,5 +1,5 @@
 * HOIST-stim input mirror and cascode bias
-.subckt hoist_mirror vdda vss iref vbp vbc ibg
+.subckt hoist_mirror vdda vss iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2
 
 * NMOS input diode and sinks, ten 1 uA fingers each
 Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 8 um for matching and VDS error
@@ -49,10 +49,6 @@ Xn4_9 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*
 * guard bias, one finger of the input diode
 Xn3 ibg iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ 1 uA, same finger so the ratio holds at every corner
 
-* MD branch, a fifth of a unit, diode-connected through its cascode
-Xmd xd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ one unit finger, 10 uA at the unit's density
-Xmdc vbp vbcd xd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mdc_w} L={m2_l} ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58} $ one cascode finger, holds xd at the units' X
-
 * vbc replica: two M1 fingers in triode under a crowded M2 copy
 Xb1a xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ twice MD at 10 uA, about 60 mV source-drain
 Xb1b xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
@@ -64,9 +60,16 @@ Xd1a xbd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0
 Xd1b xbd vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xd2 vbcd vbcd xbd vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58} $ as Xb2
 
+* vbc kick cancellation, one capacitor per unit share of the code
+* Each pre_h segment falls with the STIM edge, as its units' M2 gates fall from VDDA onto vbc,
+* so the charge it pulls from vbc cancels theirs and vbc lands near its bias, not 240 mV above.
+Xq0 vbc pre_h0 sky130_fd_pr__cap_mim_m3_1 W={cq_side} L={cq_side} $ 40 fF per share, set on the extracted core's gate lines
+Xq1 vbc pre_h1 sky130_fd_pr__cap_mim_m3_1 W={cq_side} L={cq_side} m=2 $ two shares
+Xq2 vbc pre_h2 sky130_fd_pr__cap_mim_m3_1 W={cq_side} L={cq_side} m=4 $ four shares
+
 * decoupling to VDDA, the rail both gates are referred to
-Xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W={cbp_side} L={cbp_side} MF={cbp_mf} $ 5.4 pF, vbp time constant near 100 ns
-Xcbc vbc vdda sky130_fd_pr__cap_mim_m3_1 W={cbc_side} L={cbc_side} MF={cbc_mf} $ 5.4 pF against the M2 gate step
+Xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W={cbp_side} L={cbp_side} m={cbp_mf} $ 5.4 pF, vbp time constant near 100 ns
+Xcbc vbc vdda sky130_fd_pr__cap_mim_m3_1 W={cbc_side} L={cbc_side} m={cbc_mf} $ 5.4 pF against the M2 gate step
 Xcbcd vbcd vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF, quiet node, filtering only
 
 * wire estimates

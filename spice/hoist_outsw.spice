@@ -5,6 +5,11 @@
 Xon iarr oen_h iout vss sky130_fd_pr__nfet_g5v0d10v5 W={osw_n_w} L=0.5 ad={osw_n_w*0.29} as={osw_n_w*0.29} pd={2*osw_n_w+0.58} ps={2*osw_n_w+0.58} $ 30 um: under 100 ohm with the PMOS at 0 V out, ss
 Xop iarr oen_hb iout vdda sky130_fd_pr__pfet_g5v0d10v5 W={osw_p_w} L=0.5 ad={osw_p_w*0.29} as={osw_p_w*0.29} pd={2*osw_p_w+0.58} ps={2*osw_p_w+0.58} $ twice the NMOS, carries the top of the range
 
+* iarr clamp, released with the short one clock before STIM
+* Released by shtn rather than oen, it is open before the unit switches close, so it takes no share of
+* the first nanoseconds of current, and iarr waits at 0 V instead of floating near 2 V.
+Xclamp iarr shtn_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds leakage only, smallest drain on iarr
+
 * short to ground, closed while shtn_h is low
 Xsh iout shtn_hb vss vss sky130_fd_pr__nfet_g5v0d10v5 W={short_w} L=0.5 ad={short_w*0.29} as={short_w*0.29} pd={2*short_w+0.58} ps={2*short_w+0.58} $ discharges the electrode in SHORT
 

@@ -65,7 +65,7 @@ def level_step(at, low, high, ramp=10 * NS):
 
 def stim_case(code=7, level=357 * UA, iref=10 * UA, overshoot=0.06, tau=0.4 * US,
               delay=5 * NS, ramp=10 * NS, n_stim=30, start_edge=6, end=170 * US,
-              iq=(20 * UA, 30 * UA, 25 * UA), stop=True):
+              iq=(20 * UA, 30 * UA, 25 * UA), stop=True, extra_breakpoints=()):
     """One stimulation pulse with a first-order turn-on overshoot."""
     e0 = edge_time(start_edge)
     e17 = edge_time(start_edge + 17)
@@ -87,7 +87,7 @@ def stim_case(code=7, level=357 * UA, iref=10 * UA, overshoot=0.06, tau=0.4 * US
     shortgate = [(0.0, 0.0)] + level_step(short_start + 50 * NS, 0.0, 3.3) + \
         level_step(short_end + 50 * NS, 3.3, 0.0)
     breakpoints = [t for t, _ in clock + start + stop_points + idd + shortgate]
-    breakpoints += [on, on + ramp, off, off + ramp, e17]
+    breakpoints += [on, on + ramp, off, off + ramp, e17, *extra_breakpoints]
     time = step_grid(end, np.array(breakpoints))
 
     decay = level * (1 + overshoot * np.exp(-(time - on - ramp) / tau))
@@ -98,6 +98,7 @@ def stim_case(code=7, level=357 * UA, iref=10 * UA, overshoot=0.06, tau=0.4 * US
     columns = {
         "time": time,
         "iload": iload,
+        "iterm": iload.copy(),
         "iref": np.where(time < e17, 1.1 * iref, iref),
         "clk": pwl(time, clock),
         "start": pwl(time, start),
@@ -108,6 +109,8 @@ def stim_case(code=7, level=357 * UA, iref=10 * UA, overshoot=0.06, tau=0.4 * US
         "shortgate": pwl(time, shortgate),
         "tmo": np.zeros_like(time),
         "code": np.full_like(time, float(code)),
+        "vbp": np.where(time < e17, 2.1, 2.0),
+        "vbc": np.where(time < e17, 1.2, 1.3),
     }
     marks = {"e0": e0, "e17": e17, "es": es, "short_start": short_start, "short_end": short_end,
              "on": on}
@@ -178,14 +181,19 @@ def test_window_interpolates_both_edges():
 
 # Stimulation pulse
 
+def turn_on_charge(level=357 * UA, overshoot=0.06, tau=0.4 * US, delay=5 * NS, ramp=10 * NS):
+    """Excess charge of stim_case's load current over the first 5 us."""
+    tail = 5 * US - delay - ramp
+    return level * (-delay + (1 + overshoot) * ramp / 2 - ramp
+                    + overshoot * tau * (1 - math.exp(-tail / tau)))
+
+
 def test_stim_turn_on_figures():
     columns, marks = stim_case()
     figures = measure.stim_figures(Waveform(columns))
-    level, overshoot, tau, delay, ramp = 357 * UA, 0.06, 0.4 * US, 5 * NS, 10 * NS
+    overshoot, tau, delay, ramp = 0.06, 0.4 * US, 5 * NS, 10 * NS
 
-    tail = 5 * US - delay - ramp
-    charge = level * (-delay + (1 + overshoot) * ramp / 2 - ramp
-                      + overshoot * tau * (1 - math.exp(-tail / tau)))
+    charge = turn_on_charge()
     settle = delay + ramp + tau * math.log(overshoot / 0.01)
 
     assert figures["t_stim_us"] == pytest.approx(marks["e17"] / US, abs=1e-6)
@@ -307,6 +315,134 @@ def test_stim_start_never_high():
     columns["start"] = np.zeros_like(columns["time"])
     with pytest.raises(MeasureError, match="start never goes high"):
         measure.stim_figures(Waveform(columns))
+
+
+# Turn-on at the terminal and on the bias lines
+
+def triangle(time, at, height, half_width):
+    return np.interp(time, [at - half_width, at, at + half_width], [0.0, height, 0.0])
+
+
+def rectangle(time, start, end, height, edge=1 * NS):
+    return np.interp(time, [start, start + edge, end, end + edge], [0.0, height, height, 0.0])
+
+
+def triangle_points(at, half_width):
+    return [at - half_width, at, at + half_width]
+
+
+def rectangle_points(start, end, edge=1 * NS):
+    return [start, start + edge, end, end + edge]
+
+
+def terminal_case(**changes):
+    """stim_case with a switch-on spike and a dip at the terminal, and features outside the windows."""
+    _, marks = stim_case(**changes)
+    e17, es = marks["e17"], marks["es"]
+    spike = e17 + 2 * NS
+    dip = (e17 + 1 * US, e17 + 1.5 * US)
+    before, late, after = e17 - 0.3 * US, (e17 + 6 * US, e17 + 7 * US), es + 1 * US
+    points = (triangle_points(spike, 1 * NS) + rectangle_points(*dip) + triangle_points(before, 1 * NS)
+              + rectangle_points(*late) + triangle_points(after, 1 * NS))
+    columns, marks = stim_case(extra_breakpoints=points, **changes)
+    time = columns["time"]
+    columns["iterm"] = (columns["iload"] + triangle(time, spike, 2.5e-3, 1 * NS)
+                        + rectangle(time, *dip, -20 * UA) + triangle(time, before, 4e-3, 1 * NS)
+                        + rectangle(time, *late, 100 * UA) + triangle(time, after, 5e-3, 1 * NS))
+    return columns, marks
+
+
+def test_terminal_charge_and_peak():
+    columns, _ = terminal_case()
+    figures = measure.stim_figures(Waveform(columns))
+    expected = turn_on_charge() + 2.5e-3 * 1 * NS - 20 * UA * 0.5 * US
+    assert figures["terminal_excess_pc"] == pytest.approx(expected * 1e12, abs=5e-3)
+    assert figures["terminal_peak_pct"] == pytest.approx(100 * (2.5e-3 / (357 * UA) - 1), abs=1e-3)
+    assert figures["excess_charge_pc"] == pytest.approx(turn_on_charge() * 1e12, abs=5e-3)
+
+
+def bias_case(name, first, second, **changes):
+    """A bias line that moves by first and second (mV) at 0.3 us and 1.2 us after the stim edge.
+
+    A -30 mV kick 10 ns after the edge and a +40 mV one 2.5 us after it fall outside the landing
+    window, and the line sits 100 mV off before the edge and 50 mV off after stop.
+    """
+    _, marks = stim_case(**changes)
+    e17, es = marks["e17"], marks["es"]
+    moves = [(10 * NS, -30.0), (0.3 * US, first), (1.2 * US, second), (2.5 * US, 40.0)]
+    half_width = 5 * NS
+    points = [t for offset, _ in moves for t in triangle_points(e17 + offset, half_width)]
+    points += [e17 - 0.5 * US, e17 - 0.5 * US + 10 * NS, es + 0.5 * US, es + 0.5 * US + 10 * NS]
+    columns, marks = stim_case(extra_breakpoints=points, **changes)
+    time = columns["time"]
+    base = {"vbp": 2.0, "vbc": 1.3}[name]
+    line = pwl(time, [(0.0, base + 0.1), (e17 - 0.5 * US, base + 0.1), (e17 - 0.5 * US + 10 * NS, base),
+                      (es + 0.5 * US, base), (es + 0.5 * US + 10 * NS, base + 0.05), (time[-1], base + 0.05)])
+    for offset, height in moves:
+        line += triangle(time, e17 + offset, height * 1e-3, half_width)
+    columns[name] = line
+    return columns, marks
+
+
+@pytest.mark.parametrize("name, figure", [("vbp", "vbp_landing_mv"), ("vbc", "vbc_step_mv")])
+@pytest.mark.parametrize("first, second, expected", [
+    (8.0, -5.0, 8.0),
+    (-5.0, 8.0, 8.0),
+    (-8.0, 5.0, -8.0),
+    (5.0, -8.0, -8.0),
+])
+def test_bias_landing_takes_worst_with_sign(name, figure, first, second, expected):
+    columns, _ = bias_case(name, first, second)
+    figures = measure.stim_figures(Waveform(columns))
+    assert figures[figure] == pytest.approx(expected, abs=1e-6)
+    other = {"vbp_landing_mv": "vbc_step_mv", "vbc_step_mv": "vbp_landing_mv"}[figure]
+    assert figures[other] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measure_figures", [measure.stim_figures, measure.codes_figures])
+@pytest.mark.parametrize("name", ["iterm", "vbp", "vbc"])
+def test_turn_on_needs_its_columns(measure_figures, name):
+    columns, _ = stim_case()
+    del columns[name]
+    with pytest.raises(MeasureError, match=f"missing column {name}"):
+        measure_figures(Waveform(columns))
+
+
+# Codes bench, ending in the gap
+
+def codes_case(code=4, end_after_stop=4.5 * US):
+    """A 20-clock pulse whose data end in the gap."""
+    end = edge_time(6 + 17 + 20) + end_after_stop
+    return stim_case(code=code, level=code * 51 * UA, n_stim=20, end=end)
+
+
+@pytest.mark.parametrize("code", [1, 4])
+def test_codes_run_ending_in_gap(code):
+    columns, _ = codes_case(code)
+    del columns["shortgate"]
+    figures = measure.codes_figures(Waveform(columns))
+    assert figures["code"] == code
+    assert figures["n_stim"] == 20
+    assert figures["fs_error_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["terminal_excess_pc"] == pytest.approx(turn_on_charge(code * 51 * UA) * 1e12, abs=5e-3)
+    assert figures["function_errors"] == 0
+    assert "check_short_closed" not in figures and "iq_gap_ua" not in figures
+
+
+@pytest.mark.parametrize("at, failed", [(1.8 * US, 0), (2.2 * US, 1), (3.75 * US, 1), (4.1 * US, 0)])
+def test_codes_checks_load_two_to_four_us_after_stop(at, failed):
+    columns, marks = codes_case()
+    columns["iload"] += pulse(columns["time"], marks["es"] + at, marks["es"] + at + 0.1 * US, -3 * UA)
+    figures = measure.codes_figures(Waveform(columns))
+    assert figures["check_off_after_stop"] == failed
+    assert figures["function_errors"] == failed
+
+
+def test_codes_needs_four_us_after_stop():
+    columns, _ = codes_case(end_after_stop=3.5 * US)
+    with pytest.raises(MeasureError, match="does not cover the off after stop window"):
+        measure.codes_figures(Waveform(columns))
 
 
 # Static linearity
@@ -492,6 +628,96 @@ def test_powerup(force_glitch, load, expected):
     figures = measure.powerup_figures(Waveform(columns))
     assert figures["powerup_load_max_ua"] == pytest.approx(abs(load), abs=1e-9)
     assert (figures["powerup_force_errors"], figures["errors"]) == expected
+
+
+# Charge balance
+
+def balance_case(level=350 * UA, tau=1.02 * 5e3 * 100e-9, gap=(-0.7 * UA, 0.4 * UA), end_after_short=0.5 * US):
+    """A 20-clock pulse into a series capacitor, then a short that discharges it with time constant tau.
+
+    A turn-off tail of 20 uA lies within 1 us of stop, inside the stim charge and outside the gap
+    window, and the gap holds two 1 us pulses of gap current.
+    """
+    start_edge, n_stim = 6, 20
+    e0 = edge_time(start_edge)
+    e17 = edge_time(start_edge + 17)
+    es = edge_time(start_edge + 17 + n_stim)
+    short_start = edge_time(start_edge + 27 + n_stim)
+    short_end = edge_time(start_edge + 27 + n_stim + 100)
+    end = short_end + end_after_short
+    on, off, ramp = e17 + 5 * NS, es + 20 * NS, 10 * NS
+    tail = (es + 0.5 * US, es + 0.8 * US)
+    pulses = [(es + 3 * US, es + 4 * US, gap[0]), (es + 6 * US, es + 7 * US, gap[1])]
+
+    clock = clock_points(int(end / PERIOD) + 1)
+    start = [(0.0, 0.0), (e0 - PERIOD / 2, 0.0), (e0 - PERIOD / 2 + EDGE, 1.8)]
+    stop = [(0.0, 0.0), (es - PERIOD / 2, 0.0), (es - PERIOD / 2 + EDGE, 1.8),
+            (es + 2 * US, 1.8), (es + 2 * US + EDGE, 0.0)]
+    breakpoints = [t for t, _ in clock + start + stop] + [on, on + ramp, off, off + ramp, short_start]
+    breakpoints += rectangle_points(*tail)
+    breakpoints += [t for first, last, _ in pulses for t in rectangle_points(first, last)]
+    time = step_grid(end, np.array(breakpoints), fine=20 * NS, coarse=30 * NS)
+
+    iterm = np.interp(time, [on, on + ramp, off, off + ramp], [0.0, level, level, 0.0])
+    iterm += rectangle(time, *tail, 20 * UA)
+    for first, last, height in pulses:
+        iterm += rectangle(time, first, last, height)
+    held = level * (off - on) + 20 * UA * 0.3 * US + (gap[0] + gap[1]) * 1 * US
+    iterm += np.where(time >= short_start, -held / tau * np.exp(-(time - short_start) / tau), 0.0)
+
+    columns = {
+        "time": time,
+        "iterm": iterm,
+        "clk": pwl(time, clock),
+        "start": pwl(time, start),
+        "stop": pwl(time, stop),
+        "vddd": np.full_like(time, 1.8),
+    }
+    stim_charge = level * (off - on) + 20 * UA * 0.3 * US
+    residual = held * math.exp(-(short_end - short_start) / tau) / stim_charge
+    return columns, {"stim_charge": stim_charge, "residual": residual}
+
+
+def test_balance_residual_against_ideal_short():
+    columns, known = balance_case()
+    figures = measure.balance_figures(Waveform(columns))
+    ideal = 100 * math.exp(-100 * US / (5e3 * 100e-9))
+    assert figures["stim_charge_nc"] == pytest.approx(known["stim_charge"] * 1e9, abs=1e-5)
+    assert figures["short_us"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["ideal_residual_pct"] == pytest.approx(ideal, abs=1e-9)
+    assert figures["residual_pct"] == pytest.approx(100 * known["residual"], abs=2e-3)
+    assert figures["residual_error_pp"] == pytest.approx(100 * known["residual"] - ideal, abs=2e-3)
+    assert figures["residual_error_pp"] == pytest.approx(0.32, abs=0.01)
+
+
+def test_balance_fast_short_reads_below_ideal():
+    columns, known = balance_case(tau=0.9 * 5e3 * 100e-9)
+    figures = measure.balance_figures(Waveform(columns))
+    assert figures["residual_error_pp"] == pytest.approx(100 * known["residual"] - 81.873075, abs=2e-3)
+    assert figures["residual_error_pp"] < -1.5
+
+
+@pytest.mark.parametrize("gap, expected", [
+    ((-0.7 * UA, 0.4 * UA), 0.7),
+    ((0.4 * UA, -0.7 * UA), 0.7),
+    ((0.9 * UA, -0.2 * UA), 0.9),
+])
+def test_balance_gap_current_takes_largest_magnitude(gap, expected):
+    columns, _ = balance_case(gap=gap)
+    figures = measure.balance_figures(Waveform(columns))
+    assert figures["gap_terminal_ua"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_balance_needs_the_whole_short(tmp_path):
+    columns, _ = balance_case(end_after_short=-2 * US)
+    with pytest.raises(MeasureError, match="does not cover the run to the end of the short"):
+        measure.balance_figures(Waveform(columns))
+
+    columns, _ = balance_case()
+    del columns["iterm"]
+    path = write_wrdata(tmp_path / "balance.dat", columns)
+    with pytest.raises(MeasureError, match="missing column iterm"):
+        measure.measure_bench("balance", path)
 
 
 # Command line

@@ -58,21 +58,48 @@ def test_garbled_table_fails(tmp_path):
         size.load("pfet", "tt", tmp_path)
 
 
-def test_pre_bias_fraction_is_kick_times_gm_over_id():
-    # 35 fC on 7 pF is 5 mV, at gm/ID of 8 /V that is a 4% wider diode
-    assert size.pre_bias_fraction(35e-15, 7e-12, 8.0) == pytest.approx(0.04)
-    # a larger capacitance needs a smaller share, not a larger one
-    assert size.pre_bias_fraction(35e-15, 14e-12, 8.0) == pytest.approx(0.02)
+def test_landing_is_the_one_sided_excursion():
+    # vbp rises 3 mV above its final 2.0 V and never falls below it
+    assert size.landing_mv(2.003, 2.0, 2.0) == pytest.approx(3.0)
+    # falls 4 mV and never rises: the sign says which way it landed
+    assert size.landing_mv(2.0, 1.996, 2.0) == pytest.approx(-4.0)
+    # both ways, the larger wins and the smaller takes from it
+    assert size.landing_mv(2.001, 1.995, 2.0) == pytest.approx(-4.0)
+    assert size.landing_mv(2.005, 1.999, 2.0) == pytest.approx(4.0)
 
 
-def test_pre_bias_share_scales_width_and_keeps_the_minimum():
+def test_zero_crossing_interpolates_in_either_order():
+    # +6 mV at 3%, -2 mV at 1%: zero at 1.5%
+    assert size.zero_crossing((0.03, 6.0), (0.01, -2.0)) == pytest.approx(0.015)
+    assert size.zero_crossing((0.01, -2.0), (0.03, 6.0)) == pytest.approx(0.015)
+    # outside the two points it extrapolates on the same line
+    assert size.zero_crossing((0.01, 2.0), (0.02, 6.0)) == pytest.approx(0.005)
+
+
+def test_zero_crossing_needs_a_slope():
+    with pytest.raises(SystemExit, match="does not change"):
+        size.zero_crossing((0.01, 3.0), (0.02, 3.0))
+
+
+def test_centred_share_is_the_middle_of_the_extremes():
+    assert size.centred([0.018, 0.016, 0.021]) == pytest.approx(0.0185)
+    assert size.centred([0.021, 0.018, 0.016]) == pytest.approx(0.0185)
+
+
+def test_pre_bias_share_keeps_its_length_and_scales_width():
     sizes = {"md_w": 20.0, "mdc_w": 10.0, "m1_l": 2.0, "m2_l": 1.0}
-    wide = size.pre_bias_share(sizes, 0.10)
-    assert wide == {"share_w": 2.0, "share_l": 2.0, "share_c_w": 1.0, "share_c_l": 1.0}
+    share = size.pre_bias_share(sizes, 0.02)
+    # 2% of 20 um at twice the length is 0.8 um at 4 um, W/L 2% of MD's
+    assert share["share_w"] == pytest.approx(0.8)
+    assert share["share_l"] == pytest.approx(4.0)
+    assert (share["share_w"] / share["share_l"]) / (20.0 / 2.0) == pytest.approx(0.02)
+    assert share["share_c_w"] == pytest.approx(0.42)
+    assert share["share_c_l"] == pytest.approx(1.0)
+    # twice the share is twice the width, not twice the length
+    assert size.pre_bias_share(sizes, 0.04)["share_w"] == pytest.approx(1.6)
 
-    # 1% of 10 um is 0.1 um, under the 0.42 um minimum: both devices are
-    # stretched by 4.2 in W and L, so W/L stays that of the share
-    narrow = size.pre_bias_share(sizes, 0.01)
-    assert narrow["share_c_w"] == pytest.approx(0.42)
-    assert narrow["share_c_l"] == pytest.approx(4.2)
-    assert narrow["share_w"] / narrow["share_l"] == pytest.approx(0.2 / 2.0)
+
+def test_pre_bias_share_below_the_minimum_width_fails():
+    sizes = {"md_w": 20.0, "mdc_w": 10.0, "m1_l": 2.0, "m2_l": 1.0}
+    with pytest.raises(SystemExit, match="minimum"):
+        size.pre_bias_share(sizes, 0.005)

@@ -250,17 +250,61 @@ class PulseTiming:
         return self.edge(self.stop_index + GAP_CLOCKS + self.short_clocks)
 
 
-STIM_COLUMNS = ("time", "iload", "iref", "clk", "start", "stop", "vddd", "vdda", "idd",
-                "shortgate", "tmo", "code")
+STIM_COLUMNS = ("time", "iload", "iterm", "iref", "clk", "start", "stop", "vddd", "vdda", "idd",
+                "shortgate", "tmo", "code", "vbp", "vbc")
+CODES_COLUMNS = tuple(name for name in STIM_COLUMNS if name != "shortgate")
+
+TERMINAL_CHARGE_TIME = 5 * MICRO
+LANDING_START = 20e-9
+LANDING_END = 2 * MICRO
+CODES_OFF_START = 2 * MICRO
+CODES_OFF_END = 4 * MICRO
 
 
 def stim_figures(wave):
-    """Figures of one stimulation pulse (stim and codes benches)."""
+    """Figures of one whole pulse, through the end of the short (stim bench)."""
     wave.require(STIM_COLUMNS)
+    time, iload = wave.time, wave["iload"]
+    pulse = PulseTiming(wave)
+    figures, checks = pulse_figures(wave, pulse)
+
+    # Supply current in the gap
+    iq_gap = window_mean(time, wave["idd"], pulse.es + 2 * MICRO, pulse.short_start - 0.1 * MICRO, "gap")
+    figures["iq_gap_ua"] = iq_gap / MICRO
+    figures["iq_off_ua"] = max(figures["iq_idle_ua"], figures["iq_setup_ua"], figures["iq_gap_ua"])
+
+    # Gap and short
+    _, off_load = window(time, iload, pulse.es + 2 * MICRO, pulse.short_end, "off after stop")
+    _, gate_margin = window(time, wave["shortgate"] - wave["vdda"] + SHORT_GATE_MARGIN,
+                            pulse.short_start + 0.2 * MICRO, pulse.short_end - 0.2 * MICRO, "short")
+    checks["off_after_stop"] = np.max(np.abs(off_load)) <= OFF_CURRENT
+    checks["short_closed"] = np.min(gate_margin) >= 0
+    return with_checks(figures, checks)
+
+
+def codes_figures(wave):
+    """Figures of a short pulse whose run ends a few microseconds into the gap (codes bench).
+
+    The run never reaches the short, so the short's gate, the load current during the short and
+    the mean supply current of the gap cannot be checked here, and are left to the stim bench,
+    which runs through the whole short. The load current after stop is checked from 2 us to 4 us
+    after the stop edge only.
+    """
+    wave.require(CODES_COLUMNS)
+    pulse = PulseTiming(wave)
+    figures, checks = pulse_figures(wave, pulse)
+    _, off_load = window(wave.time, wave["iload"], pulse.es + CODES_OFF_START,
+                         pulse.es + CODES_OFF_END, "off after stop")
+    checks["off_after_stop"] = np.max(np.abs(off_load)) <= OFF_CURRENT
+    figures["code"] = constant_code(wave["code"], 1, 7)
+    return with_checks(figures, checks)
+
+
+def pulse_figures(wave, pulse):
+    """Figures and checks from idle to the end of stimulation, shared by stim and codes."""
     time, iload = wave.time, wave["iload"]
     code = constant_code(wave["code"], 1, 7)
     level = code * UNIT_CURRENT
-    pulse = PulseTiming(wave)
     e0, e17, es = pulse.e0, pulse.e17, pulse.es
 
     # Settled level
@@ -271,7 +315,7 @@ def stim_figures(wave):
     if i_ref <= 0:
         raise MeasureError(f"no reference current ({i_ref:.6g} A)")
 
-    # Turn-on
+    # Turn-on in the resistor
     stim_time, stim_load = window(time, iload, e17, es, "stimulation")
     _, late_load = window(time, iload, e17 + 1 * MICRO, es, "stimulation after 1 us")
     entered = last_exit_from_band(stim_time, stim_load, i_set, SETTLE_BAND * i_set)
@@ -281,21 +325,15 @@ def stim_figures(wave):
     idd = wave["idd"]
     iq_idle = window_mean(time, idd, e0 - 3 * MICRO, e0 - 0.1 * MICRO, "idle")
     iq_setup = window_mean(time, idd, e0 + 1 * MICRO, e17 - 0.1 * MICRO, "setup")
-    iq_gap = window_mean(time, idd, es + 2 * MICRO, pulse.short_start - 0.1 * MICRO, "gap")
 
-    # Function checks
+    # Function checks up to stop
     _, setup_load = window(time, iload, e0, e17, "setup")
     rise_time, rise_load = window(time, iload, e0, time[-1], "after start")
     rise = first_rise_above(rise_time, rise_load, level / 2)
-    _, off_load = window(time, iload, es + 2 * MICRO, pulse.short_end, "off after stop")
-    _, gate_margin = window(time, wave["shortgate"] - wave["vdda"] + SHORT_GATE_MARGIN,
-                            pulse.short_start + 0.2 * MICRO, pulse.short_end - 0.2 * MICRO, "short")
     checks = {
         "setup_current": np.max(np.abs(setup_load)) <= OFF_CURRENT,
         "stim_start": rise is not None and e17 <= rise <= e17 + 1 * MICRO,
         "stim_level": abs(i_set / level - 1) <= LEVEL_TOLERANCE,
-        "off_after_stop": np.max(np.abs(off_load)) <= OFF_CURRENT,
-        "short_closed": np.min(gate_margin) >= 0,
         # half the settled VDD: at power-up vddd / 2 is zero and a low tmo is not below it
         "tmo_low": bool(np.all(wave["tmo"] < np.max(wave["vddd"]) / 2)),
     }
@@ -311,12 +349,77 @@ def stim_figures(wave):
         "excess_charge_pc": integral(charge_time, charge_load) / PICO,
         "iq_idle_ua": iq_idle / MICRO,
         "iq_setup_ua": iq_setup / MICRO,
-        "iq_gap_ua": iq_gap / MICRO,
-        "iq_off_ua": max(iq_idle, iq_setup, iq_gap) / MICRO,
     }
+    figures.update(terminal_figures(wave, pulse, i_set))
+    return figures, checks
+
+
+def terminal_figures(wave, pulse, i_set):
+    """Turn-on seen at the DAC terminal (resistor plus capacitor) and on vbp and vbc."""
+    time, iterm = wave.time, wave["iterm"]
+    e17, es = pulse.e17, pulse.es
+
+    charge_time, charge = window(time, iterm - i_set, e17, e17 + TERMINAL_CHARGE_TIME, "terminal charge")
+    _, stim_terminal = window(time, iterm, e17, es, "stimulation")
+    figures = {
+        "terminal_excess_pc": integral(charge_time, charge) / PICO,
+        "terminal_peak_pct": 100 * (np.max(stim_terminal) - i_set) / i_set,
+    }
+
+    # Largest deviation from the settled bias, with its sign
+    for name, figure in (("vbp", "vbp_landing_mv"), ("vbc", "vbc_step_mv")):
+        settled = window_mean(time, wave[name], es - 10 * MICRO, es, f"settled {name}")
+        _, deviation = window(time, wave[name] - settled, e17 + LANDING_START, e17 + LANDING_END,
+                              f"{name} landing")
+        figures[figure] = float(deviation[np.argmax(np.abs(deviation))]) * 1e3
+    return figures
+
+
+def with_checks(figures, checks):
     figures.update({f"check_{name}": int(not passed) for name, passed in checks.items()})
     figures["function_errors"] = sum(int(not passed) for passed in checks.values())
     return figures
+
+
+# Charge balance on a series capacitor
+
+BALANCE_COLUMNS = ("time", "iterm", "clk", "start", "stop", "vddd")
+ELECTRODE_RC = 5e3 * 100e-9
+GAP_SETTLE = 1 * MICRO
+
+
+def balance_figures(wave):
+    """Charge left on the series capacitor at the end of the short, against an ideal short.
+
+    All of the terminal current flows through the capacitor and the run starts with every supply
+    at 0 V, so its charge is the integral of that current from the first sample. An ideal short
+    leaves exp(-T/RC) of the pulse charge, because the electrode discharges through the 5 kOhm,
+    with T the length of SHORT between its clock edges. The pulse charge takes in the first
+    microsecond after stop, which holds the turn-off.
+    """
+    wave.require(BALANCE_COLUMNS)
+    time, iterm = wave.time, wave["iterm"]
+    pulse = PulseTiming(wave)
+
+    stim_time, stim_current = window(time, iterm, pulse.e17, pulse.es + GAP_SETTLE, "stimulation")
+    stim_charge = integral(stim_time, stim_current)
+    if stim_charge <= 0:
+        raise MeasureError(f"no stimulation charge ({stim_charge:.6g} C)")
+    held_time, held_current = window(time, iterm, time[0], pulse.short_end, "run to the end of the short")
+    residual = integral(held_time, held_current)
+
+    short_length = pulse.short_end - pulse.short_start
+    residual_pct = 100 * residual / stim_charge
+    ideal_pct = 100 * np.exp(-short_length / ELECTRODE_RC)
+    _, gap_current = window(time, iterm, pulse.es + GAP_SETTLE, pulse.short_start - 0.1 * MICRO, "gap")
+    return {
+        "stim_charge_nc": stim_charge / 1e-9,
+        "short_us": short_length / MICRO,
+        "residual_pct": residual_pct,
+        "ideal_residual_pct": float(ideal_pct),
+        "residual_error_pp": float(residual_pct - ideal_pct),
+        "gap_terminal_ua": float(np.max(np.abs(gap_current))) / MICRO,
+    }
 
 
 # Static linearity
@@ -455,7 +558,8 @@ def powerup_figures(wave):
 
 BENCHES = {
     "stim": (STIM_COLUMNS, stim_figures),
-    "codes": (STIM_COLUMNS, stim_figures),
+    "codes": (CODES_COLUMNS, codes_figures),
+    "balance": (BALANCE_COLUMNS, balance_figures),
     "linearity": (LINEARITY_COLUMNS, linearity_figures),
     "compliance": (COMPLIANCE_COLUMNS, compliance_figures),
     "guard_clock": (GUARD_COLUMNS, guard_figures),

@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,21 +26,16 @@ REPLICA_WIDTH_FACTOR = 2.0   # M1 copy in the vbc branch, wide so it sits in tri
 M2_BODY_EFFECT = 0.08        # threshold rise of the unit M2, whose source sits below VDDA
 
 
-# vbp and vbc decoupling as 30 um MIM squares (about 1.8 pF each)
+# vbp and vbc decoupling as three 30 um MIM squares each (5.4 pF). vbc kick cancellation is one
+# 4.8 um square (40 fF) per unit share, set on the extracted core, whose long gate lines add to the
+# charge that the M2 gates give vbc.
 FIXED = {
     "cbp_side": 30, "cbp_mf": 3,
     "cbc_side": 30, "cbc_mf": 3,
+    "cq_side": 4.8,
     "sw_n_w": 2.0, "sw_p_w": 2.0, "pu_w": 1.0,
     "osw_n_w": 30.0, "osw_p_w": 60.0, "short_w": 10.0,
 }
-def kit_header(process="tt", temp=27, vdda=3.3):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return (f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}\n"
-            f".temp {temp}\n.param vdd={vdda}\n.option num_threads=1\n")
-
-
-def blocks():
-    return "".join(f".include {ROOT}/spice/{name}.spice\n" for name in ("hoist_mirror", "hoist_array"))
 
 
 def params(sizes):
@@ -62,76 +58,118 @@ def simulate(folder, name, text, figures):
     return values
 
 
-def unit_charge(sizes, folder):
-    """Charge one unit takes from vbp at switch-on, with vbp held at its bias (one-unit transient)."""
-    off = " ".join(["vdda"] * 6)
-    text = f"""one-unit switch-on charge
-{kit_header()}{params(sizes)}{blocks()}
-Vdda vdda 0 3.3
+# process, temperature, VDDA and VDD of the corners that the share is centred over
+CORNERS = {"tt": ("tt", 27, 3.3, 1.8), "ss": ("ss", -20, 3.0, 1.62), "ff": ("ff", 85, 3.6, 1.98)}
+SHARE_TRIALS = (0.010, 0.018)
+SHARE_STRETCH = 2.0          # share at twice MD's length, so a share of 1% of MD is still 0.43 um wide
+MIN_WIDTH = 0.42
+SHARE_STEPS = 2
+ENTRY = 1.0e-6
+
+# Wire loads of the drawn core, rounded from its capacitance extraction under signoff. Each unit
+# column's node X couples to vbp and to iarr, and X falls by M1's source-drain voltage at switch-on,
+# so those two are kept as coupling capacitors, the rest go to VDDA.
+UNIT_COLUMNS = [f"xcore.xarray.x{unit}{finger}" for unit in range(7) for finger in "abcde"] + ["xcore.xd"]
+CORE_WIRES = [("vbp", "vdda", 158e-15), ("iarr", "vdda", 67e-15), ("vbc", "vdda", 41e-15), ("vbcd", "vdda", 22e-15)]
+CORE_WIRES += [(column, "vbp", 55e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
+CORE_WIRES += [(column, "iarr", 86e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
+CORE_WIRES += [(f"xcore.xarray.g{unit}", "iarr", 5e-15) for unit in range(7)]
+CORE_WIRES += [(f"xcore.xarray.g{unit}", "vdda", 35e-15) for unit in range(7)]
+CORE_WIRES += [(f"xcore.xprebias.gr{segment}", "vdda", 14e-15) for segment in range(3)]
+
+
+def switch_on_deck(sizes, corner):
+    """Code 7 entering STIM from SETUP: mirror, core, output switch and shifters, logic driven directly."""
+    process, temp, vdda, vddd = CORNERS[corner]
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    includes = "".join(f".include {ROOT}/spice/{name}.spice\n" for name in
+                       ("hoist_ls", "hoist_mirror", "hoist_array", "hoist_prebias", "hoist_core", "hoist_outsw"))
+    shifters = [(f"on{k}", "stim", f"on_h{k}", f"on_hb{k}") for k in range(7)]
+    shifters += [(f"pre{k}", "setup", f"pre_h{k}", f"pre_hb{k}") for k in range(3)]
+    shifters += [("oen", "stim", "oen_h", "oen_hb"), ("shtn", "shtn", "shtn_h", "shtn_hb")]
+    shifter_lines = "".join(f"Xls_{name} vdda vddd 0 {drive} 0 {out} {outb} hoist_ls\n"
+                            for name, drive, out, outb in shifters)
+    wire_lines = "".join(f"Cw{index} {node} {other} {value:.4g}\n"
+                         for index, (node, other, value) in enumerate(CORE_WIRES))
+    return f"""switch-on of code 7 at {corner}
+.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}
+.temp {temp}
+.option num_threads=1
+{params(sizes)}{includes}
+Vdda vdda 0 {vdda}
+Vddd vddd 0 {vddd}
 Iref vdda iref 10u
-Xmir vdda 0 iref vbp_bias vbc ibg hoist_mirror
+Xmirror vdda 0 iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2 hoist_mirror
 Vibg ibg 0 1.5
-* vbp is held at the mirror's bias, so the charge taken is the holding source's
-Ehold vbp 0 vbp_bias 0 1
-Von on 0 pwl(0 0 1u 0 1.005u 3.3)
-Vonb onb 0 pwl(0 3.3 1u 3.3 1.005u 0)
-Xarray vdda 0 vbp vbc on {" ".join(["0"] * 6)} onb {off} iarr hoist_array
-Vout iarr 0 1.75
+Xcore vdda 0 vbp vbc vbcd on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6
++ pre_h0 pre_h1 pre_h2 pre_hb0 pre_hb1 pre_hb2 iarr hoist_core
+Xoutsw vdda 0 iarr iout oen_h oen_hb shtn_h shtn_hb hoist_outsw
+{wire_lines}
+* SETUP until ENTRY, short opened one clock before
+Vstim stim 0 pwl(0 0 {ENTRY} 0 {ENTRY + 2e-9} {vddd})
+Vsetup setup 0 pwl(0 {vddd} {ENTRY} {vddd} {ENTRY + 2e-9} 0)
+Vshtn shtn 0 pwl(0 0 {ENTRY - 0.5e-6} 0 {ENTRY - 0.5e-6 + 2e-9} {vddd})
+{shifter_lines}
+* bench load
+Cload iout 0 10p
+Rload iout 0 5k
+
 .control
-tran 1n 3u 0 2n
-let ihold = i(ehold)
-meas tran base avg ihold from=0.5u to=0.99u
-meas tran total integ ihold from=0.99u to=2.99u
-let q_unit = total - base*2u
-print q_unit
+save v(vbp)
+tran 1n {ENTRY + 4e-6} 0 5n
+meas tran vbp_max max v(vbp) from={ENTRY + 20e-9} to={ENTRY + 2e-6}
+meas tran vbp_min min v(vbp) from={ENTRY + 20e-9} to={ENTRY + 2e-6}
+meas tran vbp_final avg v(vbp) from={ENTRY + 3e-6} to={ENTRY + 4e-6}
+print vbp_max vbp_min vbp_final
 .endc
 .end
 """
-    return abs(simulate(folder, "unit_charge", text, ["q_unit"])["q_unit"])
 
 
-def vbp_capacitance(sizes, folder):
-    """Total capacitance on vbp with every unit off, and gm/ID of MD (small signal at 10 MHz)."""
-    off = " ".join(["0"] * 7) + " " + " ".join(["vdda"] * 7)
-    text = f"""vbp capacitance
-{kit_header()}{params(sizes)}{blocks()}
-.include {ROOT}/spice/hoist_prebias.spice
-Vdda vdda 0 3.3
-Iref vdda iref 10u
-Xmir vdda 0 iref vbp vbc ibg hoist_mirror
-Vibg ibg 0 1.5
-Xarray vdda 0 vbp vbc {off} iarr hoist_array
-Xprebias vdda 0 vbp vbc 0 0 0 vdda vdda vdda hoist_prebias
-Vout iarr 0 1.75
-Iprobe 0 vbp dc 0 ac 1
-.control
-op
-let gm_id = @m.xmir.xmd.msky130_fd_pr__pfet_g5v0d10v5[gm] / @m.xmir.xmd.msky130_fd_pr__pfet_g5v0d10v5[id]
-print gm_id
-ac lin 1 10meg 10meg
-let c_vbp = imag(1 / v(vbp)) / (2 * pi * 10meg)
-print c_vbp
-.endc
-.end
-"""
-    values = simulate(folder, "vbp_capacitance", text, ["gm_id", "c_vbp"])
-    return values["c_vbp"], abs(values["gm_id"])
+def landing_mv(vbp_max, vbp_min, vbp_final):
+    """Signed landing of vbp after the kick: the sum of its excursions above and below its final value.
+
+    Where vbp only rises or only falls this is that excursion, and it passes through zero smoothly
+    where the two meet, which the interpolation of the share needs."""
+    return 1e3 * ((vbp_max - vbp_final) + (vbp_min - vbp_final))
 
 
-def pre_bias_fraction(charge, capacitance, gm_id):
-    """MD width fraction whose extra diode width lifts vbp by one unit's kick, charge / capacitance."""
-    kick = charge / capacitance
-    return kick * gm_id
+def zero_crossing(first, second):
+    """Share fraction at which the landing is zero, on the line through two (fraction, landing) points."""
+    (fraction_a, landing_a), (fraction_b, landing_b) = first, second
+    if landing_a == landing_b:
+        raise SystemExit("size: the landing does not change with the share, cannot interpolate")
+    return fraction_a - landing_a * (fraction_b - fraction_a) / (landing_b - landing_a)
+
+
+def centred(fractions):
+    """Middle of the corner fractions, so the landing errors at the extreme corners are balanced."""
+    return 0.5 * (min(fractions) + max(fractions))
+
+
+def landings(sizes, fractions, folder, jobs=6):
+    """vbp landing in mV for each (corner, fraction), one switch-on transient each."""
+    def run(job):
+        corner, fraction = job
+        trial = dict(sizes, **pre_bias_share(sizes, fraction))
+        values = simulate(folder / f"{corner}_{fraction:.4f}", "switch_on", switch_on_deck(trial, corner),
+                          ["vbp_max", "vbp_min", "vbp_final"])
+        return job, landing_mv(values["vbp_max"], values["vbp_min"], values["vbp_final"])
+
+    jobs_list = [(corner, fraction) for corner in CORNERS for fraction in fractions]
+    with ThreadPoolExecutor(jobs) as pool:
+        return dict(pool.map(run, jobs_list))
 
 
 def pre_bias_share(sizes, fraction):
-    """One unit share of the MD branch; below the minimum width it is made longer instead."""
-    width = sizes["md_w"] * fraction
-    cascode_width = sizes["mdc_w"] * fraction
-    stretch = max(1.0, 0.42 / width, 0.42 / cascode_width)
+    """One unit share of the MD branch, at a fixed multiple of MD's length so that its width stays
+    above the minimum and the landing moves smoothly with the share."""
+    width = round(sizes["md_w"] * fraction * SHARE_STRETCH, 2)
+    if width < MIN_WIDTH:
+        raise SystemExit(f"size: a share of {fraction:.4f} is {width} um wide, under the {MIN_WIDTH} um minimum")
     return {
-        "share_w": round(width * stretch, 3), "share_l": round(sizes["m1_l"] * stretch, 3),
-        "share_c_w": round(cascode_width * stretch, 3), "share_c_l": round(sizes["m2_l"] * stretch, 3),
+        "share_w": width, "share_l": sizes["m1_l"] * SHARE_STRETCH,
+        "share_c_w": MIN_WIDTH, "share_c_l": sizes["m2_l"],
     }
 
 
@@ -199,15 +237,27 @@ def pick(tables, corner="tt"):
 
     # fixed choices: decoupling, switches
     sizes.update(FIXED)
+
+    # pre-bias share from the whole switch-on, two trial shares and secant steps at three corners
     folder = Path(tables).parent / "size"
-    sizes.update(pre_bias_share(sizes, 0.05))
-    charge = unit_charge(sizes, folder)
-    capacitance, gm_id = vbp_capacitance(sizes, folder)
-    fraction = pre_bias_fraction(charge, capacitance, gm_id)
+    trials = landings(sizes, SHARE_TRIALS, folder)
+    points = {corner: [(share, trials[(corner, share)]) for share in SHARE_TRIALS] for corner in CORNERS}
+    fraction = SHARE_TRIALS[-1]
+    for _ in range(SHARE_STEPS):
+        zeros = {corner: zero_crossing(*points[corner][-2:]) for corner in CORNERS}
+        step = centred(zeros.values())
+        # a step within the 10 nm width grid draws the same share again
+        if pre_bias_share(sizes, step) == pre_bias_share(sizes, fraction):
+            break
+        fraction = step
+        check = landings(sizes, (fraction,), folder)
+        for corner in CORNERS:
+            points[corner].append((fraction, check[(corner, fraction)]))
     sizes.update(pre_bias_share(sizes, fraction))
 
     notes = {
-        "charge": charge, "capacitance": capacitance, "gm_id": gm_id, "fraction": fraction,
+        "fraction": fraction, "zeros": zeros,
+        "landing": {corner: points[corner][-1][1] for corner in CORNERS},
         "m1_vov": overdrive_at(pfet, M1_LENGTH, UNIT_CURRENT / sizes["m1_w"]),
         "vsd_replica": vsd_replica,
         "crowding": crowding,
@@ -220,8 +270,10 @@ def write(sizes, notes, path):
         "* Generated by make size (tools/size.py) from the gm/ID tables at tt; do not edit by hand.",
         f"* M1 overdrive {notes['m1_vov']:.3f} V, vbc replica M1 copy VSD {notes['vsd_replica']:.3f} V,"
         f" M2 copy current density x{notes['crowding']:.2f}",
-        f"* one-unit switch-on charge {notes['charge'] * 1e15:.1f} fC on {notes['capacitance'] * 1e12:.2f} pF,"
-        f" MD gm/ID {notes['gm_id']:.1f} /V, one share {notes['fraction'] * 100:.2f}% of MD",
+        f"* one share {notes['fraction'] * 100:.2f}% of MD, centred between the shares that land vbp at"
+        f" tt {notes['zeros']['tt'] * 100:.2f}%, ss {notes['zeros']['ss'] * 100:.2f}%, ff {notes['zeros']['ff'] * 100:.2f}%",
+        f"* vbp landing with it: tt {notes['landing']['tt']:+.1f} mV, ss {notes['landing']['ss']:+.1f} mV,"
+        f" ff {notes['landing']['ff']:+.1f} mV (code 7 switch-on transients, schematic)",
     ]
     for name, value in sizes.items():
         lines.append(f".param {name} = {value}")

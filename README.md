@@ -2,7 +2,9 @@
 
 HOIST-stim is the stimulation current DAC of a sub-millimetre, wirelessly powered peripheral nerve stimulator, on SKY130. Seven thermometer-decoded 50 uA PMOS cascode units source up to 350 uA (code 7) into the electrode, mirrored from a 10 uA bench reference. A sequencer steps each pulse through setup, stimulation, an interphase gap and a short to ground.
 
-The unit gate line vbp is held slightly high during setup by a replica of the diode branch, switched in by binary segments of one, two and four unit shares. When the units turn on, each gate gives up its channel and overlap charge to vbp, and that charge lands the line on its bias instead of below it. A stopped clock, a lost logic supply or an odd command never leaves current flowing: a clock-present guard forces every level shifter to its safe state, in which the units are off, the output switch is open and the short is closed.
+The unit gate line vbp is held slightly high during setup by a replica of the diode branch, switched in by binary segments of one, two and four unit shares. When the units turn on, each gate gives up its channel and overlap charge to vbp, and that charge lands the line on its bias instead of below it. The cascode gate line vbc gets the opposite treatment: the M2 gates falling from VDDA would lift it, so a capacitor per unit share on each pre-bias segment pulls the same charge back out at the same edge. iarr is clamped to ground until the short opens, so the output switch never closes onto a charged node. A stopped clock, a lost logic supply or an odd command never leaves current flowing: a clock-present guard forces every level shifter to its safe state, in which the units are off, the output switch is open and the short is closed.
+
+The short stays closed in IDLE as well as in SHORT, so an electrode that the SHORT phase leaves partly charged (it discharges through the tissue resistance, about 82% left after 100 us into 100 nF and 5 kOhm) goes on balancing between pulses.
 
 The analog rail VDDA is 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, the sequencer runs on VDD = 1.8 V (1.62 to 1.98 V) in sky130_fd_sc_hd, and the temperature range is -20 to 85 C.
 
@@ -22,44 +24,54 @@ The analog rail VDDA is 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, the sequencer
 
 | block | file | contents |
 |---|---|---|
-| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input pair, MD branch setting vbp through its cascode, stacked replicas setting vbc (units) and vbcd (MD cascode), 1 uA guard bias, vbp and vbc decoupling |
+| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input pair and sinks, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling |
 | hoist_prebias | `spice/hoist_prebias.spice` | replica of the MD branch in segments of one, two and four unit shares, joined to the vbp diode node during setup |
-| hoist_array | `spice/hoist_array.spice` | seven units of five M1 and five M2 fingers, M2 gate switched to vbc by a transmission gate or pulled to VDDA, dummy units |
-| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate, NMOS short closed while shtn_h is low |
+| hoist_array | `spice/hoist_array.spice` | seven units of five M1 and M2 finger pairs, M2 gate switched to vbc by a transmission gate or pulled to VDDA, dummy fingers |
+| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate, NMOS short closed while shtn_h is low, iarr clamp released with the short |
 | hoist_guard | `spice/hoist_guard.spice` | clock-present detector, force high at power-up and 3 to 8 us after the last clock edge |
 | hoist_ls | `spice/hoist_ls.spice` | cross-coupled 1.8 V to VDDA shifter, force drives out low |
-| hoist_core | `spice/hoist_core.spice` | array and pre-bias, the block to be drawn |
+| hoist_core | `spice/hoist_core.spice` | MD branch (diode through its cascode, setting vbp), array and pre-bias, drawn by `layout/hoist_core.tcl` |
 | hoist_dac | `spice/hoist_dac.spice` | analog top with thirteen shifters, the clock shifter never forced |
 | hoist_seq | `rtl/hoist_seq.sv` | sequencer, run in ngspice through d_cosim and Icarus |
 
-Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it generates from the gm/ID tables of `make tables` and from a one-unit switch-on transient.
+Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it generates from the gm/ID tables of `make tables` and, for the pre-bias share, from switch-on transients of the whole DAC at tt, ss and ff.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads. No layout is drawn yet, so the rows that the specification holds on the extracted layout are judged on the schematic until the core is drawn (the `layout` row of `signoff/pending`). The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
+hoist_core is drawn, and every row of `signoff/hoist_stim.toml` simulates its layout extracted by Magic with capacitance, beside the other blocks as schematics with junction areas and estimated wire loads. The core's own row comes from its layout extracted with resistance. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-Sign-off run on the sources of this commit, 2026-12-20: `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (model and flow rows not built). A figure in parentheses was printed by the same run at a corner where the row is not held.
+Sign-off runs on the sources of this commit, 2026-12-20: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, whose spec figures are below. That run ended SIGNOFF FAIL only because it was started before the two terminal charge rows went on the pending list. A figure in parentheses was printed by the same run at a corner where the row is not held.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| full scale, code 7 against 35 x iref | within 5% (stretch 2%) | +0.88% | +0.46% | +1.27% | met on the schematic, stretch met |
-| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.022 LSB | | met on the schematic, layout not drawn |
-| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.020 LSB | | met on the schematic, layout not drawn |
-| compliance, 0 V to VDDA - 0.7 V, code 7 | at most 1% | | 0.38% | | met on the schematic, layout not drawn |
-| turn-on overshoot, code 7 | at most 8% (stretch 4%) | 0.08% | 0.05% | 0.12% | met on the schematic, stretch met, layout not drawn |
-| settled within 1% | at most 5 us | (0.30 us) | 0.31 us | (0.28 us) | met on the schematic, layout not drawn |
-| quiescent current, output off | at most 60 uA | 33.3 uA | (32.9 uA) | (34.0 uA) | met on the schematic |
-| whole-circuit function checks | 0 failed | 0 | 0 | 0 | met on the schematic |
-| sequencer bench (Icarus) | 0 failed | 0 of 74,714 checks | | | met |
-| unknown output bits after reset (Icarus) | 0 | 0 | | | met |
-| guard trip, clock stopped in STIM | 3 to 8 us | 5.86 us | 7.18 us | 4.64 us | met on the schematic |
-| guard trip, VDD lost in STIM | 3 to 8 us | 5.86 us | 6.69 us | 4.64 us | met on the schematic |
-| load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | met on the schematic |
-| VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | met on the schematic |
-| model against transistor overshoot | at most 2 pp | | | | not built |
-| flow route and slack of hoist_seq | 0 violations, no negative slack | | | | not built |
+| row | limit | tt | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| full scale, code 7 against 35 x iref | within 5% (stretch 2%) | +0.88% | +0.46% | +1.27% | extracted core | met, stretch met |
+| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.023 LSB | | extracted core | met |
+| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.018 LSB | | extracted core | met |
+| compliance, 0 V to VDDA - 0.7 V, code 7 | at most 1% | | 0.42% | | extracted core | met |
+| turn-on overshoot, code 7 | at most 8% (stretch 4%) | 0.0001% | 0.0001% | 0.014% | extracted core | met, stretch met |
+| settled within 1% | at most 5 us | (0.27 us) | 0.31 us | (0.23 us) | extracted core | met |
+| quiescent current, output off | at most 60 uA | 33.3 uA | (32.9 uA) | (34.0 uA) | extracted core | met |
+| whole-circuit function checks | 0 failed | 0 | 0 | 0 | extracted core | met |
+| terminal charge, first 5 us of STIM, code 7 | within 2 pC | -3.14 pC | -4.65 pC | -1.45 pC | extracted core | not met, pending |
+| vbp landing, code 7 | within 5 mV | +0.81 mV | +3.13 mV | -4.46 mV | extracted core | met |
+| vbc step, code 7 (printed, no row) | plan's budget 25 mV | -20.8 mV | -21.6 mV | -17.8 mV | extracted core | within the budget |
+| codes 1 and 4: overshoot, settling, function | 8%, 5 us, 0 | worst 0.006%, 0.29 us, 0 over both codes and the three corners | | | extracted core | met |
+| codes 1 and 4: terminal charge | within 2 pC | -0.35, -1.71 pC | -0.41, -2.23 pC | -0.28, -1.10 pC | extracted core | not met at slow, code 4, pending |
+| codes 1 and 4: vbp landing | within 5 mV | -0.55, +0.82 mV | +0.83, +2.58 mV | -0.65, -1.68 mV | extracted core | met |
+| balance, charge left against an ideal short | within 1 point | | +0.63 points | | extracted core | met |
+| balance, terminal current in GAP | at most 1 uA | | 0.095 uA | | extracted core | met |
+| core: worst unit against the mean, 2.3 V | at most 0.5% | 0.0018% | 0.0034% | 0.0030% | extracted core with resistance | met |
+| core: DRC (KLayout and Magic), LVS | clean, matched | clean, matched | | | drawn layout | met |
+| sequencer bench (Icarus) | 0 failed | 0 of 74,714 checks | | | RTL | met |
+| unknown output bits after reset (Icarus) | 0 | 0 | | | RTL | met |
+| guard trip, clock stopped in STIM | 3 to 8 us | 5.83 us | 7.18 us | 4.63 us | extracted core | met |
+| guard trip, VDD lost in STIM | 3 to 8 us | 5.86 us | 6.69 us | 4.64 us | extracted core | met |
+| load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | extracted core | met |
+| VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | extracted core | met |
+| model against transistor overshoot | at most 2 pp | | | | | not built |
+| flow route and slack of hoist_seq | 0 violations, no negative slack | | | | | not built |
 
-The pre-bias lands vbp on its bias: in the stim bench at tt without the pre-bias (pre inputs held low, run outside sign-off with `tools/run_deck.py`) the overshoot was 1.03% and the excess charge 4 pC higher than with it (0.16%), before the NMOS pair was lengthened to 8 um.
+The turn-on is read at the DAC's own terminal as well as in the load resistor. The pre-bias lands vbp within 5 mV of its bias at every corner and code, where the first cut's pre-bias overcorrected by 14 to 25 mV and left vbp as far off as no pre-bias at all. With the iarr clamp and the vbc cancellation, the terminal charge over the first 5 us went from -9.1, -9.2 and -6.0 pC (tt, slow, fast, first cut, schematic) to the figures above. What is left is mostly the 4.5 ns from the clock edge to the unit current and the charge of the DAC's own output node, which the 2 pC row does not leave room for, so that row stays open after three recorded attempts (`doc/design_notes.md`, Terminal charge). The resistor current, which the specification's overshoot row reads, never shows any of this behind the load's 10 pF.
 
 Figures not yet met, and parts not built yet, are listed in `signoff/pending`.
 
@@ -84,12 +96,13 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | sweeps the g5v0d10v5 devices into gm/ID tables at tt, ss and ff (`build/tables`) |
-| `make size` | picks L, W and overdrive, runs the one-unit charge transient, writes `spice/hoist_sizes.spice` |
+| `make size` | picks L, W and overdrive, sizes the pre-bias share from switch-on transients, writes `spice/hoist_sizes.spice` |
 | `make rtl` | builds the sequencer for co-simulation (`build/hoist_seq.vvp`) |
 | `make bench CORNER=ss VDDA=3.0 VDDD=1.62 TEMP=-20 CODE=7` | runs the stim bench at one point and prints its figures |
 | `make crossings` | runs the shifter, guard and compliance benches at the crossings of the ranges, outside CI |
 | `make signoff` | `signoff run signoff/hoist_stim.toml` |
-| `make layout`, `make model` | not built yet |
+| `make layout` | draws hoist_core (`build/layout/hoist_core.gds`), plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml` |
+| `make model` | not built yet |
 
 ## Documents
 

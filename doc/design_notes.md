@@ -81,3 +81,112 @@ With the NMOS pair at L = 4 um the second sign-off run gave +2.12% full-scale er
 | fs, 3.6 V, 1.62 V, -20 C | flips, forced low | 5.56 | not run |
 
 In this kit's model files the g5v0d10v5 parameters of `sf` lower the NMOS threshold by 45 mV and raise its mobility by 5%, and slow the PMOS. So `fs` is the slow-NMOS, fast-PMOS skew here, the hard case for a cross-coupled shifter, and both skews are run. The guard's hold capacitor is a MIM, whose value moves with the capacitor corner (+11.5% at high), so the slow transistors are also crossed with low R and C and the fast ones with high R and C. Nothing failed at a crossing, so no crossing was added as a row.
+
+## MIM multiplier ignored
+
+The kit's MIM subcircuit has no `MF` parameter, and ngspice passes over an unknown instance parameter of a subcircuit without a warning. The vbp and vbc decoupling (`MF=3` on a 30 um square) was therefore 1.8 pF each, a third of the 5.4 pF that the mirror's comments and the first cut gave. An AC run of one 4 um square gave 34.4 fF with `MF=4` and 137.8 fF with `m=4`. Every multiplied MIM now uses ngspice's instance multiplier `m`, and every figure from here on has the 5.4 pF.
+
+## Turn-on at the DAC terminal
+
+The first cut's turn-on was read at the DAC's own terminal, with a 0 V source between iout and the load, as well as in the resistor. Three faults showed there that the resistor current behind the 10 pF hides: iarr dumped into the load, a vbc step ten times its budget, and a pre-bias that overcorrected. The stim and codes benches now print terminal_excess_pc, terminal_peak_pct, vbp_landing_mv and vbc_step_mv, and the remedies below were chosen in a short switch-on transient of code 7 (mirror, core, output switch and shifters, logic driven directly, the deck of `make size` with a terminal probe, schematic).
+
+### iarr clamp
+
+iarr floated near 2 V in setup, and the output switch dumped it into the load, 2.85 mA for about 1 ns at tt. An NMOS clamp (W = 1 um) in hoist_outsw now holds iarr at ground while the short is closed. It is driven by shtn_hb, so it opens with the short one clock before STIM. Released by oen instead, it would still conduct while the unit switches close and take the first nanoseconds of current. In the transient at tt, iarr waits at -5 mV and the terminal peak fell from 1120% to 34% of the settled current. What is left is the output switch's own charge and each unit's node X, both within 2 ns.
+
+### vbc kick cancellation
+
+The seven M2 gates falling from VDDA onto vbc lifted vbc by 237 mV. Three remedies were tried in the transient.
+
+- A code-weighted sink on the vbc replica during setup. The pre-bias lifts vbp by about 55 mV in setup, which leaves the replica's M1 copies near saturation, so vbc fell 155 mV for 1.4 uA of sink and 1.44 V for 3.2 uA. A cliff like that cannot be sized over the corners, and the sink was dropped.
+- A MIM from vbc to each pre_h segment, one square per unit share. pre_h falls with the STIM edge for exactly the segments of the code, so the charge it pulls from vbc is weighted like the gates' charge, and it costs no current. The pull follows VDDA while the gates' charge follows VDDA - vbc, so the two differ by about 15% at the slow and fast corners. This is the remedy kept. With 4 um squares (34 fF) the stim bench gave a vbc step of +10.1 mV (tt), +7.8 mV (slow) and +14.9 mV (fast) at code 7 on the schematic. On the extracted core the step grew to +39 mV at tt (`signoff sim signoff/hoist_stim.toml stim`), because each unit's M2 gate line joins five columns spread over the array and carries about 40 fF of wire, which swings with the gates. The squares are now 4.8 um (40 fF), set on the extracted core, and the last sign-off run gives -20.8 mV (tt), -21.6 mV (slow) and -17.8 mV (fast).
+- The same capacitors on each unit's on_hb, which falls with that unit's own gate switch, gave the same terminal charge within 0.1 pC, so the three segment capacitors were kept instead of seven.
+
+A plate that falls from VDDA to a quiet copy of vbc would track the gates' charge at every corner (an ideal version held the vbc step within 2.5 mV of the same value over the three corners), but it needs a third replica branch and a large capacitor, and it left the spread of the vbp landing over the corners as it was. It was not built.
+
+### Pre-bias share from the whole switch-on
+
+`make size` now takes the share from the switch-on transient at tt, ss and ff. The transient carries the drawn core's wire loads, typed into `tools/size.py` from its extraction: vbp, vbc and iarr to VDDA, each gate line, and the coupling of every column's node X to vbp (55 fF in all) and to iarr (86 fF), since X falls by M1's source-drain voltage at switch-on and pulls vbp down through it. It runs two trial shares, finds at each corner the share that lands vbp on its final value (on the line through the last two points), takes the middle of the three, and repeats that secant step twice. The share is drawn at twice MD's length (4 um), so that a share of under 2% of MD stays above the minimum width and the landing moves smoothly with the width. With the earlier rule, which lengthened a share only below the minimum width, the length changed from one trial to the next and the interpolation missed by 6 to 10 mV.
+
+The corners want different shares, now 1.88% of MD at tt, 1.65% at ss and 2.21% at ff (`make size`, header of `spice/hoist_sizes.spice`). With the vbc step held near the same value at every corner (one capacitor size per corner, in the same transient) they still differed as much, so the spread comes from the kick against the lift and not from the vbc remedy. The share in the middle, 1.94% of MD, lands vbp at +0.81 mV (tt), +3.13 mV (slow) and -4.46 mV (fast) in the stim bench on the extracted core (last `signoff run signoff/hoist_stim.toml`), and within 2.6 mV at codes 1 and 4. The transient and the extracted core still differ by up to 1.8 mV at the fast corner. With the segments swapped (one share switched by bit 2, four by bit 0), the codes bench read -12.1 to +10.3 mV at every corner and both codes in a whole sign-off run, and the planted fault prebias_segments_swapped keeps that case. It reruns six codes transients, so it runs only at a release (`release = true`).
+
+### Terminal charge, not met
+
+The terminal charge over the first 5 us of STIM against the settled current is held to 2 pC by the row terminal_charge. It is not met at tt and at the slow corner. Three attempts are recorded.
+
+1. The remedies above, stim bench on the schematic (`signoff sim signoff/hoist_stim.toml stim`): -2.67 pC (tt), -4.06 pC (slow), -1.05 pC (fast). The first cut gave -9.1, -9.2 and -6.0 pC. Codes 1 and 4 met the row at every corner, the worst being -1.88 pC (slow, code 4). On the extracted core the same circuit gave -3.74, -5.27 and -2.07 pC, the gate lines' extra charge in vbc.
+2. Wider gate switches (PMOS 6 and 12 um, NMOS 6 um) and shifter output stages three times as wide, in the transient at tt and ss: the charge moved by 0.15 pC at most.
+3. The vbc capacitors on each unit's on_hb, and 10% larger, in the transient: -2.04 pC (tt), -3.11 pC (ss), -0.76 pC (ff), against -2.49, -3.63 and -1.14 pC for the kept design in the same transient, with the vbc step at the fast corner growing to -46 mV. On the extracted core the capacitors were then sized for its gate lines (4.8 um squares) and the share for its wire loads. The last sign-off run gives -3.14 pC (tt), -4.65 pC (slow) and -1.45 pC (fast) at code 7, and -2.23 pC at slow, code 4, the one codes case that misses.
+
+The charge is spent as follows at tt (the stim bench's terminal current in windows after the STIM edge, attempt 1 on the schematic): -1.56 pC in the first 5 ns, -0.70 pC from 5 to 100 ns and -0.40 pC from 100 to 500 ns, and nothing measurable after 1 us. The first 5 ns are the delay from the clock edge to the unit current: 0.9 ns to the sequencer's output bridge, 0.8 ns through it and the hd buffer, 0.3 ns in the shifter and about 2.5 ns for the M2 gates to fall onto vbc, so about 4.5 ns of 350 uA. From 5 to 500 ns the DAC's own output node charges to 1.77 V with the load, about 0.9 pC, and at the slow corner the vbp landing adds about 0.36 pC per mV. The plan gave the rest of the turn-on 1 pC beside the output node, but the delay alone is 1.6 pC. Landing vbp 2.2 mV low at the slow corner would bring it to -2 pC, but with the spread of the share over the corners the fast corner would then land near -7 mV, past the 5 mV row, so the share stays in the middle. The row and its codes twin stay in `signoff/pending` with their best figures.
+
+## Core layout
+
+hoist_core (MD branch, unit array and pre-bias replica) is drawn by `layout/hoist_core.tcl`, a Magic batch script that places the kit's device generators and draws every strap explicitly. It reads the sizes from `spice/hoist_sizes.spice` at every run, so a new `make size` only needs `make layout`, which draws the core into `build/layout/hoist_core.gds`, plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml`. The block is 142.6 um by 63.7 um.
+
+![hoist_core](hoist_core.png)
+
+### Arrangement
+
+The array is one row of 41 columns at a 3.4 um pitch. Each column holds one M1 finger with its own M2 finger right above it, and the two are joined in metal1, so every finger pair has its own X node (x0a to x6e in the schematic). MD takes the centre column. Full scale is set by MD against the units, so MD sits at the point about which every unit is balanced: a linear gradient along the row then moves MD and every unit by the same amount. Each unit's five columns, counted from MD, sum to zero:
+
+| unit | columns | sum of squares |
+|---|---|---|
+| 0 | -19 -8 5 9 13 | 700 |
+| 1 | -18 -5 -4 12 15 | 734 |
+| 2 | -17 -7 1 6 17 | 664 |
+| 3 | -15 -11 2 8 16 | 670 |
+| 4 | -13 -10 -6 11 18 | 750 |
+| 5 | -16 -12 4 10 14 | 712 |
+| 6 | -14 -9 -3 7 19 | 696 |
+
+Thirty-five fingers and MD cannot fill a row that is symmetric about MD, because the columns left beside MD come in pairs. Three inner dummies at -2, -1 and 3, whose positions also sum to zero, take the spare columns, and one dummy closes each end (columns -20 and 20). Every dummy has all its terminals on VDDA, and LVS drops it as a shorted device on both sides.
+
+The pre-bias shares are a band of their own above the gate lines, on the same centre column: segment 0 in the centre, segment 1 at plus and minus one, segment 2 at plus and minus two and three, with dummies at plus and minus four. The band pitch follows share_l (5.4 um at share_l = 4 um). The band shares the row's centroid across the row only, since it sits 32 um above the M1 fingers. A share only sets how far vbp is lifted during setup, a few percent of MD, so that offset was accepted. The ten gate switches (units and segments) are a row of their own on top, each driving its gate line through a metal3 drop.
+
+### VDDA and iarr
+
+VDDA enters at the bottom of a 3 um metal3 trunk in the centre column, which lands through a via block on the M1 strap right over MD's source, the point to which vbp is referred. The strap is metal2 over the whole M1 row (about 20 um wide), so the drop from MD's source rises the same way on both sides, and every unit, spread over both sides, sees nearly the same average drop. The trunk also feeds the pre-bias band, the n-well ring and the switch row. iarr is a metal2 strap of about 10 um over the M2 row, and its port is at the right end of the row.
+
+### What LVS and the simulation see
+
+signoff's LVS reads the schematic from the files listed in the configuration, and it works out every size from parameters set in those files. The core's schematic is therefore `spice/hoist_core.spice` together with `spice/hoist_array.spice`, `spice/hoist_prebias.spice` and `spice/hoist_sizes.spice`, and the hierarchy is kept. The wire-estimate capacitors were taken out of the array, since extraction replaces them. The generators grow a device by half its width either side of its origin, so widths and lengths are drawn in whole 0.01 um steps, and the script stops if that is more than 1% off. That can only happen below 0.5 um, for example a 0.425 um share cascode.
+
+The core is extracted with resistance (`parasitics = "rc"`). Seven units on the same nets carry exactly the same current in a capacitance-only netlist, so only strap resistance can move the core's row. Gradients and mismatch are not simulated, which is what the common centroid is for. The bench `benches/core_units.sp` holds iarr at 2.3 V with all seven units on and the pre-bias off, feeds the mirror's schematic with 10 uA, and reads each unit's current as the drop of the total when that unit alone is turned off. On the schematic with 20 ohm in series with unit 3's sources (1 mV at 50 uA), the bench read 0.93%, so the method sees a millivolt of strap drop.
+
+### Failures met while drawing
+
+- A second run of the script drew over the cells that Magic loaded from the first run's `.mag` files, and DRC found hundreds of poly, contact and varactor errors. The script now deletes its old `.mag` files before drawing.
+- Magic's LU.3 flagged 132 places of P-diffusion more than 15 um from an N-tap. The tap ring around the two rows left the middle of the M2 row about 20 um from the ring on either side. A tap strip now runs between the M1 and M2 rows and joins the ring at both ends.
+- The dummy share columns had their gate tie 0.135 um below the via pads on the same metal1 (m1.2 in KLayout, met1.2 in Magic). The tie now runs up into the pads.
+- Magic reports that parent and child disagree on the HVI layer where the tap strip crosses the device cells. It writes the parent's shapes, and both DRC decks pass on the written GDS.
+
+### Results
+
+The row, from the extracted layout with resistance, in `signoff run signoff/hoist_core.toml` (SIGNOFF PASS, 66 s on this machine, DRC clean in the KLayout deck and Magic's full rules, LVS matched on 130 devices and 26 ports, the planted fault caught by LVS):
+
+| corner | worst unit against the mean (limit 0.5%) | mean unit current | total, 7 units |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.0018% | 50.40 uA | 352.9 uA |
+| slow (ss, 3.0 V, -20 C, high R and C) | 0.0035% | 50.17 uA | 351.3 uA |
+| fast (ff, 3.6 V, 85 C, low R and C) | 0.0031% | 50.61 uA | 354.3 uA |
+
+The planted fault `tests/faults/md_cascode_gate_line.patch` drops MD's cascode gate on the gate line of unit 6, one line below vbcd, and LVS reports that port vbcd lacks a gate.
+
+## Bench run times
+
+Each pulse bench runs the whole DAC with the sequencer in d_cosim. The CPU times below are for one ngspice run, from `signoff sim signoff/hoist_stim.toml BENCH --corner CORNER` on the sources of this tree. Other simulations shared the machine (load average 4 to 11 on 8 cores), so they are upper figures.
+
+| bench | simulated | time points | tt | slow | fast |
+|---|---|---|---|---|---|
+| stim, code 7, 100 us of stimulation | 234 us | 45,500 | 615 s | 615 s | 615 s |
+| codes, 20 us of stimulation, each of codes 1 and 4 | 47 us | 9,400 | 130 s | 105 s | 150 s |
+| balance, code 7, 20 us of stimulation | 153 us | 30,300 | | 384 s | |
+
+The three stim corners ran side by side and took 1846 s of CPU time together, so the table gives a third of that at each corner.
+
+A run spends its time at the clock edges. Each 1 us clock period takes about 190 time points, nearly all within 10 ns of its two edges, where the clock buffer, the shifters and the guard switch, and the 100 ns step limit binds on only about three of them. A limit of 1 us away from the stimulation entry was tried on the codes deck at tt, code 4 (`tools/run_deck.py`): 9,363 time points against 9,393 and 153 s of CPU time against 146 s, with every figure within 1e-4 of its unit of the run at 100 ns. Nothing was gained, so every pulse bench keeps the 100 ns limit. The run time follows the number of clock edges, which is why the codes bench ends 4.5 us into the gap and the balance bench uses a 20 us pulse. The stim bench needs its whole short for the function checks and keeps its 234 us.
+
+## CI time with the extracted core
+
+The first whole `signoff run signoff/hoist_stim.toml` with the extracted core gave no value for any stim row: the three stim runs had not finished within their 20 minute time-out while eight runs shared the machine. That run took 41.5 minutes and 209 CPU-minutes of user time. The time-outs are now 45 minutes for stim, 20 for codes and 30 for balance. The linearity bench steps its codes every 3 us instead of 6 us (on the schematic at the slow corner, INL 0.00056 LSB against 0.00055 LSB and every code current within 1.2 nA), and the planted segment swap, which reruns six codes transients, runs only at a release. The next two whole runs took 19.8 minutes (107 CPU-minutes) and 21.4 minutes (123 CPU-minutes) on 8 cores.
