@@ -40,7 +40,7 @@ Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it
 
 hoist_core is drawn, and every row of `signoff/hoist_stim.toml` simulates its layout extracted by Magic with capacitance, beside the other blocks as schematics with junction areas and estimated wire loads. The core's own row comes from its layout extracted with resistance. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-Sign-off runs on the sources of this commit, 2026-12-20: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, whose spec figures are below. That run ended SIGNOFF FAIL only because it was started before the two terminal charge rows went on the pending list. A figure in parentheses was printed by the same run at a corner where the row is not held.
+Sign-off runs of `.ci/run` on a clean clone of these sources, 2026-12-20: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (the terminal charge rows, the model and the flow are on the pending list), which gave the figures below. A figure in parentheses was printed by the same run at a corner where the row is not held.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|

@@ -189,4 +189,4 @@ A run spends its time at the clock edges. Each 1 us clock period takes about 190
 
 ## CI time with the extracted core
 
-The first whole `signoff run signoff/hoist_stim.toml` with the extracted core gave no value for any stim row: the three stim runs had not finished within their 20 minute time-out while eight runs shared the machine. That run took 41.5 minutes and 209 CPU-minutes of user time. The time-outs are now 45 minutes for stim, 20 for codes and 30 for balance. The linearity bench steps its codes every 3 us instead of 6 us (on the schematic at the slow corner, INL 0.00056 LSB against 0.00055 LSB and every code current within 1.2 nA), and the planted segment swap, which reruns six codes transients, runs only at a release. The next two whole runs took 19.8 minutes (107 CPU-minutes) and 21.4 minutes (123 CPU-minutes) on 8 cores.
+The first whole `signoff run signoff/hoist_stim.toml` with the extracted core gave no value for any stim row: the three stim runs had not finished within their 20 minute time-out while eight runs shared the machine. That run took 41.5 minutes and 209 CPU-minutes of user time. The time-outs are now 45 minutes for stim, 20 for codes and 30 for balance. The linearity bench steps its codes every 3 us instead of 6 us (on the schematic at the slow corner, INL 0.00056 LSB against 0.00055 LSB and every code current within 1.2 nA), and the planted segment swap, which reruns six codes transients, runs only at a release. The next two whole runs took 19.8 minutes (107 CPU-minutes) and 21.4 minutes (123 CPU-minutes) on 8 cores. A whole `.ci/run` on a clean clone of the committed sources, with an empty HOME and a read-only copy of the shared folder beside it, took 1511 s (25.2 minutes) and 127.8 CPU-minutes of user time on 8 cores (`time bash .ci/run`), and ended with both configurations signed as expected: hoist_core SIGNOFF PASS, hoist_stim SIGNOFF OPEN.
