@@ -38,9 +38,11 @@ names the test or run that covers it. A run marked "not built yet" is listed in
    * - The kick estimate leaves out the channel charge of M1 (Cox W L Vov / 3),
        so a replica sized from Cgd alone cancels a tenth of the kick
      - major
-     - the replica share is sized by ``make size`` from a one-unit transient
-       (the charge taken from vbp) and an AC measurement of the vbp capacitance
-     - overshoot row at every corner, model_overshoot row (model not built yet)
+     - the replica share is sized by ``make size`` from switch-on transients
+       of the whole DAC at tt, ss and ff (first from a one-unit transient,
+       which the second round below showed to overcorrect)
+     - overshoot row at every corner, rows vbp_landing and codes_vbp_landing,
+       model_overshoot row (model not built yet)
    * - Full-scale error has no random budget. MD at a fifth of a unit's area and
        the NMOS pair give about 5% one sigma
      - major

@@ -10,7 +10,7 @@ Fix: every unit is five fingers of exactly the MD device, and the cascodes and t
 
 ## vbc step reached vbp through the MD cascode
 
-With one vbc for the units and for the MD cascode, the charge that the seven M2 gates dump into vbc at switch-on (vbc rose by 145 mV on 5.4 pF at tt) also pinched the MD branch, and the vbp diode then pulled vbp down by a further 15 mV over 50 ns. The dip after the kick was larger with the pre-bias than without it.
+With one vbc for the units and for the MD cascode, the charge that the seven M2 gates dump into vbc at switch-on (vbc rose by 145 mV at tt, on what was then 1.8 pF of decoupling, see MIM multiplier ignored) also pinched the MD branch, and the vbp diode then pulled vbp down by a further 15 mV over 50 ns. The dip after the kick was larger with the pre-bias than without it.
 
 Fix: a second stacked replica (vbcd, 10 uA) biases the MD cascode alone. The vbp dip at switch-on fell to the kick itself, and the pre-bias then lands vbp within 0.3 mV of its bias (core transient at tt, all seven shares).
 
