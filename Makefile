@@ -8,7 +8,7 @@ TEMP ?= 27
 CODE ?= 7
 BENCH_DIR = build/bench/$(CORNER)_$(VDDA)V_$(TEMP)C_code$(CODE)
 
-.PHONY: all tables size rtl bench crossings test signoff layout model clean
+.PHONY: all tables size rtl bench crossings test signoff layout flow model records plots clean
 
 all: size rtl
 
@@ -48,9 +48,24 @@ build/layout/hoist_core.gds: layout/hoist_core.tcl spice/hoist_sizes.spice
 doc/hoist_core.png: build/layout/hoist_core.gds layout/plot_core.py
 	$(KLAYOUT_PYTHON) layout/plot_core.py $< $@
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"
-	@exit 1
+flow:
+	bash flow/run.sh
+
+# Block runs at every corner fit the model, on the extracted core, and its STIM entries are
+# compared with the transistors. The parameters stay in build/model for the records.
+MODEL_RUNS = build/model/signoff/spec/model
+
+model: rtl build/layout/hoist_core.gds
+	signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3
+	$(PYTHON) model/hoist_model.py $(MODEL_RUNS)
+
+# Needs matplotlib. Draws doc/datasheet from the last whole sign-off run and make model, simulating nothing
+plots:
+	$(PYTHON) tools/plot_datasheet.py build/signoff/hoist_stim $(MODEL_RUNS)
+
+# Records too long for CI, written to doc/records from the parameters of make model
+records:
+	$(PYTHON) model/records.py $(MODEL_RUNS)
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ HOIST-stim design review
 The plan was reviewed before any design work by readers who had only the
 specification and the plan. Each finding below came with a failing case that
 was worked through by hand. The fixes are in the architecture, and each line
-names the test or run that covers it. A run marked "not built yet" is listed in
+names the test or run that covers it. A row that is still unmet is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -42,14 +42,16 @@ names the test or run that covers it. A run marked "not built yet" is listed in
        of the whole DAC at tt, ss and ff (first from a one-unit transient,
        which the second round below showed to overcorrect)
      - overshoot row at every corner, rows vbp_landing and codes_vbp_landing,
-       model_overshoot row (model not built yet)
+       model bench at every corner (rows model_overshoot, model_charge and
+       model_landing, planted fault vbp_decoupling_mf)
    * - Full-scale error has no random budget. MD at a fifth of a unit's area and
        the NMOS pair give about 5% one sigma
      - major
      - a random budget of 1.5% one sigma, MD and the NMOS pair sized for it
-     - model record of full scale over mismatch (not built yet). The 40
-       linearity samples at the slow corner give the code 7 current 1.49% one
-       sigma in the last sign-off run, see the design notes
+     - model record of full scale over 10,000 draws at each corner
+       (``make records``, doc/records), with sigmas from the model bench's
+       mismatch block run. The record gives 1.58 to 1.88% one sigma, above
+       the budget, see the design notes (Random full-scale error)
    * - Seven M2 gates falling from VDDA to vbc dump about 0.4 pC into vbc
      - major
      - vbc decoupling of 5.4 pF, and the MD cascode biased from a second replica
@@ -175,3 +177,39 @@ revised plan and the first cut were read once more against the specification.
      - the one-share and four-share swap is the planted fault, three shares
        at code 1
      - codes bench, planted fault prebias_segments_swapped
+
+Third round
+-----------
+
+The model bench and its records were read against the plan once they ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Full scale over mismatch: the model record gives 1.72% (tt), 1.88%
+       (slow) and 1.58% (fast) one sigma against the 1.5% budget, and the 40
+       linearity samples of a whole sign-off run give 2.11%. MD, one unit
+       finger, carries about 1.6% alone
+     - major
+     - none yet. MD needs more area (for example two fingers at 20 uA with a
+       20 uA sink), which changes the mirror, the share and the drawn core
+     - model record (``make records``, Full scale over mismatch), listed in
+       ``signoff/pending`` as random_full_scale
+   * - Holding the pre inputs low also removes the vbc cancellation, so the
+       cases without the pre-bias lift vbc by about 175 mV at code 7 and the
+       largest overshoot into 5 kOhm alone is at code 4 (3.5 to 6.1%), not
+       code 7
+     - minor
+     - none needed in the circuit. The model bench compares codes 1, 4 and 7,
+       so the worst case is among them
+     - model bench at every corner (rows model_overshoot and model_charge)
+   * - No transistor bench runs codes 2, 3, 5 or 6, and a pre-bias segment
+       with a wrong weight shows only at the codes that use it
+     - minor
+     - the model bench prints the model's vbp landing at every code
+     - row model_landing, planted fault vbp_decoupling_mf

@@ -568,6 +568,31 @@ BENCHES = {
 }
 
 
+ENTRY_SETTLED = 0.5 * MICRO
+
+
+def entry_figures(wave, entry, end, load_r):
+    """Overshoot of the resistor current and excess terminal charge after the STIM edge at entry.
+
+    Both are taken against the mean over the last 0.5 us of the run, which ends at end."""
+    wave.require(["v(term)", "i(vterm)"])
+    time = wave.time
+    resistor = wave["v(term)"] / load_r
+    settled_resistor = window_mean(time, resistor, end - ENTRY_SETTLED, end, "settled resistor")
+    settled_terminal = window_mean(time, wave["i(vterm)"], end - ENTRY_SETTLED, end, "settled terminal")
+    if not settled_resistor > 0:
+        raise MeasureError("no settled load current after the edge")
+
+    _, turn_on = window(time, resistor, entry, end - ENTRY_SETTLED, "turn-on")
+    charge_time, charge = window(time, wave["i(vterm)"] - settled_terminal, entry, end - ENTRY_SETTLED,
+                                 "terminal charge")
+    return {
+        "overshoot_pct": 100 * (np.max(turn_on) - settled_resistor) / settled_resistor,
+        "terminal_excess_pc": integral(charge_time, charge) / PICO,
+        "settled_ua": settled_resistor / MICRO,
+    }
+
+
 def measure_bench(bench, path):
     """Figures of one bench from its data file, every one a finite number."""
     columns, measure = BENCHES[bench]

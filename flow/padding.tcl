@@ -1,0 +1,3 @@
+# conb_1 beside some cells breaks npc.2, so each legalisation keeps a site clear on
+# either side of it.
+set_placement_padding -masters [list sky130_fd_sc_hd__conb_1] -left 1 -right 1

@@ -77,7 +77,7 @@ Figures not yet met, and parts not built yet, are listed in `signoff/pending`.
 
 ## Running it
 
-The project needs the tools of the `chip` machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and **signoff**, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
+The project needs the tools of the `chip` machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy (and matplotlib for `make records` and `make plots`), and **signoff**, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
 
 Set up and run the main job, a whole pulse at the typical corner (about 8 minutes):
 
@@ -102,9 +102,14 @@ Other targets:
 | `make crossings` | runs the shifter, guard and compliance benches at the crossings of the ranges, outside CI |
 | `make signoff` | `signoff run signoff/hoist_stim.toml` |
 | `make layout` | draws hoist_core (`build/layout/hoist_core.gds`), plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml` |
-| `make model` | not built yet |
+| `make model` | fits the Python model at tt, slow and fast from block runs on the extracted core and compares it with twelve transistor transients at each corner (`signoff sim ... model`, about 4 minutes), results in `build/model` |
+| `make records` | records through the model: full scale over 10,000 mismatch draws, INL and DNL distributions, terminal charge and vbp landing against code, full scale against VDDA and temperature (`doc/records`, after `make model`) |
+| `make flow` | takes hoist_seq through the stock OpenROAD flow on sky130hd and prints its route and slack figures (`build/flow`) |
+| `make plots` | draws the datasheet's curves (`doc/datasheet`) from the last sign-off run and `make model` |
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, for a designer who integrates HOIST-stim.
+- `doc/records/`: records too long for CI, made through the model.
 - `doc/design_review.rst`: the failing cases found in the plan and where each is covered.
 - `doc/design_notes.md`: design failures met while building, with their causes and fixes.

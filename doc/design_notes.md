@@ -32,7 +32,7 @@ Fix: M1 at L = 2 um and M2 at L = 1 um. An operating-point sweep at tt then gave
 
 ## Random full-scale error
 
-The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma, against the 1.5% random budget. MD and the NMOS pair set it. M1 at L = 2 um quadruples MD's area, and the NMOS pair went to L = 8 um. The 40 samples of the linearity bench at the slow corner in the last sign-off run (`signoff run signoff/hoist_stim.toml`) give the code 7 current a spread of 1.49% one sigma (mean 351.3 uA), just inside the budget. The budget itself is held by the model record, which is not built yet.
+The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma, against the 1.5% random budget. MD and the NMOS pair set it. M1 at L = 2 um quadruples MD's area, and the NMOS pair went to L = 8 um. The 40 samples of the linearity bench at the slow corner in the sign-off run of the first cut (schematic) gave the code 7 current a spread of 1.49% one sigma (mean 351.3 uA), just inside the budget. With the extracted core, the 40 samples of the whole `signoff run signoff/hoist_stim.toml` of 2026-12-20 22:23 UTC give 2.11% (mean 353.9 uA, printed by `make plots`), and the model record gives 1.58 to 1.88% one sigma over 10,000 dies at the three corners (Model records). The budget is not met. MD, a single unit finger, sets most of it (about 1.6% one sigma alone in the model bench's mismatch run), so MD needs more area, for example two fingers at 20 uA with a 20 uA sink, which moves the share, the mirror and the drawn core. This is left for the next change of the core and is listed in `signoff/pending`.
 
 ## Co-simulation traps
 
@@ -190,3 +190,98 @@ A run spends its time at the clock edges. Each 1 us clock period takes about 190
 ## CI time with the extracted core
 
 The first whole `signoff run signoff/hoist_stim.toml` with the extracted core gave no value for any stim row: the three stim runs had not finished within their 20 minute time-out while eight runs shared the machine. That run took 41.5 minutes and 209 CPU-minutes of user time. The time-outs are now 45 minutes for stim, 20 for codes and 30 for balance. The linearity bench steps its codes every 3 us instead of 6 us (on the schematic at the slow corner, INL 0.00056 LSB against 0.00055 LSB and every code current within 1.2 nA), and the planted segment swap, which reruns six codes transients, runs only at a release. The next two whole runs took 19.8 minutes (107 CPU-minutes) and 21.4 minutes (123 CPU-minutes) on 8 cores. A whole `.ci/run` on a clean clone of the committed sources, with an empty HOME and a read-only copy of the shared folder beside it, took 1511 s (25.2 minutes) and 127.8 CPU-minutes of user time on 8 cores (`time bash .ci/run`), and ended with both configurations signed as expected: hoist_core SIGNOFF PASS, hoist_stim SIGNOFF OPEN.
+
+## Model
+
+`model/hoist_model.py` is the model and `tools/model_bench.py` its bench. The bench runs under signoff at each corner, so every block run includes the corner's models and the extracted core through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The model's parameters come from these block runs and nothing is typed in:
+
+| block run | what the model takes from it |
+|---|---|
+| operating points of mirror, core, output switch and shifters, in SETUP and STIM at every code | vbp and vbc in SETUP with and without the pre-bias (the lift), the array current at each code (the unit currents), the reference current |
+| AC at 1 MHz on vbp, vbc and the output, in STIM at every code | the capacitance of each bias line and of the output node |
+| DC sweep of vbp (60 mV each way) and of vbc (-150 to +450 mV) forced by a source, code 7 | the current with which the mirror pulls each line back to its bias, as a curve, because vbc moves far enough to be nonlinear |
+| unit table: array current at code 7 with vbp and vbc held and swept, and against the output voltage | each unit's current as a function of both bias lines |
+| STIM entry with vbp, vbc and vbcd held, at code 0 and code 1 without the pre-bias, and code 1 with it, into both loads | the charge that each switching unit and each pre-bias share gives each line, with its time course, and what the output switch does alone |
+| 40 separate copies each of a unit, of MD with its cascode and of the NMOS pair, mismatch on | the relative one-sigma current error of each |
+
+The turn-on is then computed as follows. Each line starts from its SETUP value and takes, at every time step, the charge that the held runs measured (code 1 less code 0, times the code, plus code 0 once). It is pulled back by the restoring current curve across the line's capacitance. The units' current follows both lines through the unit table, and the difference from the held run flows into the output node and the load. The static part scales the unit currents by one draw each and by the common draws of MD and the NMOS pair.
+
+The bench compares the model with twelve transistor transients at each corner: codes 1, 4 and 7, pre-bias in use and pre inputs held low, into the bench load and into 5 kOhm alone. Each is a 3.1 us run from the operating point, with the STIM edge at 1.1 us and the shifter inputs driven directly through 100 ohm. Overshoot and terminal charge are measured on both by the same function (`entry_figures`), against the mean of the last 0.5 us.
+
+Results of `make model` (`signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3`), 2026-12-21 00:37 UTC, model against the extracted core:
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| overshoot_error_pp, worst of twelve cases | 0.26 | 0.14 | 1.19 | 2 (model_overshoot) |
+| excess_charge_error_pc, worst of twelve cases | 0.79 | 0.68 | 0.53 | 1 (model_charge) |
+| landing_all_codes_mv, model, codes 1 to 7 | +0.99 | +2.91 | -3.61 | within 5 (model_landing) |
+| terminal_charge_all_codes_pc, model, codes 1 to 7 | -2.84 | -3.87 | -1.22 | printed |
+| sigma_unit_pct, sigma_md_pct, sigma_pair_pct | 0.61, 1.57, 0.59 | 0.66, 1.71, 0.67 | 0.56, 1.45, 0.52 | printed |
+| vbp_tau_ns, vbc_tau_ns | 120, 254 | 118, 259 | 121, 247 | printed |
+
+The largest transistor overshoots are in the cases with the pre inputs held low into 5 kOhm alone: 4.8% at tt, 3.5% at slow and 6.1% at fast, all at code 4. Note that holding the pre inputs low also removes the vbc cancellation, since its capacitors are switched by the pre-bias segments. At code 7 vbc then rises about 175 mV at slow, M1 comes close to triode and the load current comes up over a few hundred nanoseconds, so the overshoot at code 7 is smaller than at code 4. The worst overshoot error, 1.19 points at fast, is code 7 with the pre inputs held low into 5 kOhm alone (3.03% model, 1.84% transistors). The worst charge error, 0.79 pC at tt, is code 7 with the pre inputs held low into the bench load (-2.44 pC model, -1.65 pC transistors). There the model gives vbc about 10% more charge in the first 10 ns than the transistors take, and none of the charge that the rising output couples into vbc through the on units' M2 gate-drain capacitance (about 19 fF a unit at tt, 210 fC at code 7 over the output's rise). The first is the M1 and M2 channels: with vbc up by 175 mV, M1 stays close to triode and both give up less charge than in the held run, where vbc does not move.
+
+The model's landing at every code is the row that the planted fault vbp_decoupling_mf moves. With the vbp decoupling multiplied by MF, which the kit's MIM ignores, vbp has a third of its capacitor, the same pre-bias lift and the same kick charge, so the model lands vbp at -7.9 mV at slow and -18.2 mV at fast, code 7 (fit on a copy of the netlist with the fault, outside signoff).
+
+### Failures met while building the model
+
+- The first fit ran vbp up to 3.2 V within 3 us. MD sits in the core, so the held vbp source carried MD's 10 uA in every state, and the model took it as charge. The held runs now keep the mirror, so MD's current returns through its own sink, and the steady current before the edge is subtracted.
+- The held runs at first had no mirror, so they had none of the vbc cancellation capacitors, which sit in hoist_mirror. The model then lifted vbc by 180 mV with the pre-bias in use where the transistors moved it by 2 mV. The mirror is kept in the held runs.
+- The code 1 held run was at first scaled by the code as a whole. Its 29 uA spike at 2 ns is the output switch closing, which happens once, so at code 7 the model showed 204 uA at 2 ns where the transistors gave 13 uA. A code 0 run now gives what the switch does alone.
+- The first model full scale read 0.46% above the stim bench at each corner, because it took the nominal 10 uA, while the bench's 50 MOhm source adds about 46 nA. The operating points now measure the reference where it enters iref.
+- With the trapezoidal rule, the current through the 0 V probe ahead of the load rang from sample to sample by about 5 uA in the held runs, and the model multiplied it by the code. Every transient of the bench now uses Gear integration, which removed the ringing and ran no slower (7.0 s against 7.8 s of CPU for one entry transient). The errors moved to 1.19 points and 0.79 pC from 1.26 points and 0.68 pC.
+- The output coupling into vbc was tried as a term that grows with the square of the code, with the coupling capacitance from an AC run of the unit table (19 fF a unit at tt). Without the smaller channel charge beside it, the charge error grew to 2.97 pC at tt, so the term was taken out again.
+
+### Run time
+
+At each corner the bench makes eleven block runs and twelve entry transients, two at a time. The three corners side by side took about 4 minutes of wall time in `make model`.
+
+## Sequencer flow
+
+`make flow` runs `flow/run.sh`, which takes hoist_seq through the stock OpenROAD-flow-scripts flow on sky130hd and prints the figures of the `flow` bench. ORFS is run from its own folder with our configuration, and every result, log and report lands under `build/flow/`. Yosys reads the RTL with its own SystemVerilog frontend (`read_verilog -sv`). A Yosys `equiv_induct` run found it equivalent to the `read_slang` elaboration, so the flow needs no frontend switch.
+
+The clock is constrained at 400 ns, which leaves 25% over the fastest bench clock of 2 MHz. Inputs from the bench arrive between 5% and 50% of the period after the edge, and the level shifters need the outputs a quarter period before the next edge. The period leaves every path with a lot of slack, so ABC maps for area. The die is 85.85 um square at 35% core utilisation and holds 310 cells besides taps and fillers, 44 of them flip-flops.
+
+The flow repairs two corners in one session, with a 5% derate (0.95 early, 1.05 late) in the SDC and a hold margin of 0.1 ns:
+
+| corner | Liberty | reason |
+|---|---|---|
+| slow | ss_n40C_1v60 | 1.60 V is below the 1.62 V minimum, and at that voltage the cells are slower cold than hot |
+| fast | ff_n40C_1v95 | the fastest ff view in the kit, 30 mV short of the 1.98 V maximum |
+
+The figures are taken from `6_final.odb` with its SDC and the flow's own extracted SPEF (nominal RC). Each corner is timed in an OpenROAD session of its own with only that corner's Liberty loaded. The route figure is the count of DRC markers that the detailed router left in the final database, and a database without them fails the bench.
+
+Figures from `signoff sim signoff/hoist_stim.toml flow --corner tt`, 2026-12-20, with every row met:
+
+| figure | value | limit |
+|---|---|---|
+| route_violations | 0 | at most 0 |
+| setup_slack_slow_ns | 196.880 | at least 0 |
+| hold_slack_slow_ns | 0.984 | at least 0 |
+| setup_slack_fast_ns | 199.169 | at least 0 |
+| hold_slack_fast_ns | 0.301 | at least 0 |
+
+The worst setup path runs from the stop input to the shtn register. The worst hold paths are short register-to-register paths, tmo back to itself at the fast corner and state to armed at the slow one. Without the derate the fast hold slack would be 0.316 ns. The run took 3 min 42 s of wall time and 294 s user plus 17 s system CPU time on 2 threads (load average about 3.5 on 8 cores). Most of it is detailed routing (158 s CPU) and global routing (59 s CPU), and about 50 s CPU of each of those two steps goes to pin access.
+
+### Choices met on the way
+
+No step of the flow failed. Two things were found while setting it up:
+
+- The first run repaired and timed the slow corner with ss_100C_1v60, the slow view that signoff takes for sky130hd by default. On the final design ss_n40C_1v60 gives 0.46 ns less setup slack than ss_100C_1v60 (3.26 ns against 3.00 ns from stop to shtn), so the flow now uses the cold view. At the fast corner ff_n40C_1v95 gives 17 ps less hold slack than ff_100C_1v95 and was kept.
+- ORFS takes ABC's delay target from the SDC with a text pattern, which finds `-period $period` and writes an empty target, so ABC got no target at all. This does not matter with area mapping at this period, but the target must be set with ABC_CLOCK_PERIOD_IN_PS if the period is ever tightened.
+
+The netlist contains no conb_1, but the flow pads it by one site on each side before every legalisation all the same, because beside some cells it breaks npc.2.
+
+## Model records
+
+`make records` runs `model/records.py` on the parameters that `make model` left under `build/model`, and writes the Model records document with its tables and four plots. Three records come from the model fitted to block runs of the extracted core at each corner (the mirror, output switch and level shifters as schematics): full scale, INL and DNL over 10,000 mismatch draws (seed 1), and the turn-on at codes 1 to 7 with the pre-bias into the bench load. The fourth is a DC block run of the extracted core at each corner's process, which sweeps VDDA from 3.0 to 3.6 V and the temperature from -20 to 85 C at code 7. The run of 2026-12-21 on the parameters of `make model` at 00:37 UTC took 23 s of wall time and 45 s of user CPU time, with two ngspice runs at a time beside the model.
+
+| corner | full scale mean | one sigma | within 5 % | within 2 % | worst INL, DNL | charge at code 7 | full scale over VDDA and temperature |
+|---|---|---|---|---|---|---|---|
+| tt | +0.88 % | 1.72 % | 99.05 % | 70.01 % | 0.032, 0.031 LSB | -2.84 pC | +0.62 to +1.09 % |
+| slow | +0.47 % | 1.88 % | 98.93 % | 69.88 % | 0.035, 0.034 LSB | -3.87 pC | +0.46 to +0.96 % |
+| fast | +1.28 % | 1.58 % | 98.97 % | 65.98 % | 0.029, 0.028 LSB | -1.16 pC | +0.83 to +1.27 % |
+
+The model's one sigma of full scale is above the 1.5 % random budget at every corner (Random full-scale error above). The terminal charge is over the first 1.5 us, which the model's 2 us run allows, and it is beyond -2 pC from code 5 at tt and at slow. Every vbp landing is within 3.7 mV.
+
+One fault was met on the way. The first run took the DC record's full scale against the nominal 10 uA and matched the model exactly (+1.33 % at tt). The bench source's 50 MOhm adds 38 to 52 nA to the reference over the corners, so 0.38 to 0.53 points of that error belonged to the bench and not to the DAC. The DC record and the model now read the reference where it enters iref.

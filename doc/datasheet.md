@@ -1,0 +1,251 @@
+# HOIST-stim datasheet
+
+HOIST-stim is the stimulation current DAC of a sub-millimetre, wirelessly powered peripheral nerve stimulator on SKY130. A 3-bit code turns on up to seven 50 uA PMOS cascode units, so the electrode gets 50 uA per code step and 350 uA at code 7. Each unit mirrors the 10 uA reference five times. A 1.8 V sequencer steps every pulse through setup, stimulation, an interphase gap and a short to ground, and thirteen level shifters carry its outputs and the clock into the 3.3 V analog domain.
+
+What sets the design apart is how the units turn on. When a unit switches on, its current-source device M1 gives up channel and overlap charge to the shared gate line vbp. During setup we lift vbp slightly with a replica of the diode branch, switched in by binary segments of one, two and four unit shares, so that the charge lands vbp on its bias instead of below it. The cascode gate line vbc gets the opposite treatment. The M2 gates falling from VDDA would lift it, so a capacitor per unit share on each pre-bias segment pulls the same charge back out at the same edge.
+
+## Block diagram
+
+```
+             vbp, vbc                on_h[6:0]               oen_h, shtn_h
+ iref --> hoist_mirror --------> hoist_array --iarr--> hoist_outsw ------> iout
+              |  vbp, vbc            ^                        ^
+              +--------------> hoist_prebias (pre_h[2:0])     |
+              |  ibg                 ^                        |
+              +--> hoist_guard --force--> level shifters      |
+                        ^ clk_h                               |
+ clk rst_n start stop code[2:0] --> hoist_seq (1.8 V) --> hoist_ls x13 --+
+                                      tmo
+```
+
+hoist_array and hoist_prebias, with the diode branch MD that sets vbp, form hoist_core, the block that is drawn. hoist_dac is the analog top (mirror, core, output switch, guard and the thirteen shifters). hoist_seq is SystemVerilog and is integrated beside it in the 1.8 V domain.
+
+| block | contents |
+|---|---|
+| hoist_mirror | NMOS input diode and 10 uA sinks at L = 8 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc |
+| hoist_core | MD (one unit finger with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 142.6 um by 63.7 um |
+| hoist_array | seven units of five M1 and M2 finger pairs, each M2 gate taken to vbc by a transmission gate or pulled to VDDA |
+| hoist_prebias | replica shares of the MD branch in segments of one, two and four unit shares, joined to vbp in setup |
+| hoist_outsw | output transmission gate from iarr to iout, NMOS short from iout to ground, iarr clamp |
+| hoist_guard | clock-present detector that drives force high 3 to 8 us after the last clock edge |
+| hoist_ls | cross-coupled 1.8 V to VDDA shifter whose output goes low when force is high |
+| hoist_seq | pulse sequencer, sky130_fd_sc_hd |
+
+## Pins
+
+hoist_dac:
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| vdda | supply | VDDA | analog supply, 3.3 V |
+| vddd | supply | VDD | logic supply of the shifter input stages, 1.8 V |
+| vss | ground | | common ground of both domains |
+| iref | input | VDDA | 10 uA reference, flowing into the pin (NMOS diode to vss) |
+| iout | output | VDDA | stimulation current to the electrode, sourced while oen is high |
+| clk | input | VDD | the sequencer clock, seen by the guard through a shifter that is never forced |
+| on0 to on6 | input | VDD | unit enables, thermometer code, from hoist_seq on[6:0] |
+| pre0 to pre2 | input | VDD | pre-bias segments of one, two and four unit shares, from hoist_seq pre[2:0] |
+| oen | input | VDD | high closes the output switch from iarr to iout |
+| shtn | input | VDD | low closes the short from iout to ground |
+
+hoist_seq (VDD and ground of sky130_fd_sc_hd):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| clk | input | VDD | clock, 1 MHz nominal |
+| rst_n | input | VDD | asynchronous reset to IDLE, active low |
+| start | input | VDD | synchronous level that starts a pulse, taken only after start was seen low in IDLE |
+| stop | input | VDD | synchronous level that ends STIM (in SETUP it goes straight to SHORT), and wins over a start on the same edge |
+| code[2:0] | input | VDD | number of units, sampled on the start edge |
+| on[6:0] | output | VDD | thermometer of the code during STIM |
+| pre[2:0] | output | VDD | the code during SETUP |
+| oen | output | VDD | high during STIM |
+| shtn | output | VDD | high from the last SETUP clock to the end of GAP |
+| tmo | output | VDD | set when the 1024-clock timeout ended STIM, held until the next start is taken |
+
+Connect each hoist_seq output to the hoist_dac input of the same name, and the same clock to both. In the testbenches every logic output reaches hoist_dac through a sky130_fd_sc_hd__buf_2, and the clock too.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V | |
+| VDD | 1.62 | 1.8 | 1.98 | V | |
+| temperature | -20 | 27 | 85 | C | |
+| reference current into iref | | 10 | | uA | from the bench and not trimmed, fed through 50 MOhm in the testbenches |
+| clock | 0.5 | 1 | 2 | MHz | every testbench runs at 1 MHz, and the flow constrains hoist_seq at 400 ns |
+| output voltage | 0 | | VDDA - 0.7 | V | compliance range, 2.3 V at VDDA = 3.0 V |
+| STIM length | 1 | | 1024 | clocks | set by stop, cut off by the timeout |
+| code | 0 | | 7 | | |
+
+The testbench load is 5 kOhm in parallel with 10 pF, and the balance bench adds 100 nF in series. The corners are tt (3.3 V, VDD 1.8 V, 27 C), slow (ss, 3.0 V, VDD 1.62 V, -20 C, high R and C) and fast (ff, 3.6 V, VDD 1.98 V, 85 C, low R and C).
+
+## Pulse timing
+
+Counted in rising clock edges, where E0 is the edge that takes the start:
+
+```
+edge            E0                    E16     E17               Es            Es+10               Es+10+S
+                |                       |     |                 |             |                   |
+state     IDLE  | SETUP, 17                   | STIM, N         | GAP, 10     | SHORT, S          | IDLE
+                 _____________________________
+pre[2:0]  ______/ code                        \___________________________________________________________
+                                               _________________
+on[6:0]   ____________________________________/ therm(code)     \_________________________________________
+                                               _________________
+oen       ____________________________________/                 \_________________________________________
+                                         _____________________________________
+shtn      ______________________________/                                     \___________________________
+                                               _________________
+iout      ____________________________________/ code x 50 uA    \_________________________________________
+```
+
+SETUP lasts 17 clocks with pre at the code. shtn rises on the last SETUP clock (E16), so the short is open one clock before the output switch closes, and the two are never on together. STIM lasts N clocks, until the edge Es that sees stop. GAP lasts 10 clocks with the short still open, and SHORT lasts S clocks, the longer of 100 and N. The short stays closed in IDLE as well. The unit current follows the clock edge by about 4.5 ns (schematic, see the design notes).
+
+If no stop arrives, the timeout ends STIM at E17 + 1024. The sequencer then skips GAP and goes straight to SHORT for 1024 clocks, with oen and shtn falling on the same edge, and raises tmo until the next start is taken. A stop during SETUP goes to SHORT for 100 clocks without stimulating.
+
+As an example, the stim testbench runs a 1 MHz clock with the start taken at 5.5 us. STIM starts at 22.5 us, stop is seen at 122.5 us (N = 100), SHORT runs from 132.5 us to 232.5 us.
+
+## Electrical characteristics
+
+The figures come from the runs below. "Extracted core" means hoist_core as extracted from its layout by Magic with capacitance, simulated with the mirror, output switch, guard and shifters as schematics (junction areas and estimated wire loads), and with hoist_seq in Icarus through d_cosim. signoff's own tables call such rows "met on the schematic" because part of the circuit is a schematic.
+
+| run | command | finished | circuit |
+|---|---|---|---|
+| S | `signoff run signoff/hoist_stim.toml`, whole, in this tree (`build/signoff/hoist_stim`) | 2026-12-20 22:23 UTC | extracted core |
+| C | `signoff run signoff/hoist_core.toml` in this tree (`build/signoff/hoist_core`), SIGNOFF PASS | 2026-12-20 22:02 UTC | hoist_core extracted with resistance and capacitance |
+| M | `make model`, that is `signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3` | 2026-12-21 00:00 UTC | block runs on the extracted core, and the model fitted to them |
+| F | `signoff sim signoff/hoist_stim.toml flow --corner tt` | 2026-12-20 23:45 UTC | hoist_seq through the stock OpenROAD flow |
+| R | `make records`, written to the Model records | 2026-12-21 00:05 UTC | the model with the parameters of run M, and DC runs of the extracted core |
+
+Run S ended with verdict FAIL, because the two terminal charge rows that it misses were not yet on the pending list. The clean-clone CI run in the README, of the same circuit files, reports the same figures at its own precision with SIGNOFF OPEN. Figures of runs S and C are the printed values rounded to three significant digits (four for the settled current), and those of runs M, F and R are as printed. The min and max columns are the extremes over the three corners, or over the samples or codes named, and typ is the tt value. Where a row is held at one corner only, its figure is in the max column.
+
+| parameter | conditions | limit | min | typ | max | unit | status | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| full-scale error | code 7, against 35 x iref | within 5 (stretch 2) | +0.461 (slow) | +0.876 | +1.27 (fast) | % | met, stretch met | extracted core | S |
+| settled output current | code 7 | | 352.9 (slow) | 354.7 | 356.3 (fast) | uA | printed, no row | extracted core | S |
+| full-scale error over mismatch | one sigma over 10,000 model dies | 1.5 (budget, no row) | 1.59 (fast) | 1.73 | 1.88 (slow) | % | **above the budget** | model | R |
+| dies with full scale within 5% | the same 10,000 dies | | 97.53 (fast) | 98.10 | 98.34 (slow) | % | no row | model | R |
+| full-scale span over VDDA | DC, code 7, VDDA 3.0 to 3.6 V at each corner's temperature | | 0.45 (fast) | 0.47 | 0.50 (slow) | % | no row | extracted core | R |
+| full-scale span over temperature | DC, code 7, -20 to 85 C at each corner's VDDA | | 0.16 (fast) | 0.18 | 0.21 (slow) | % | no row | extracted core | R |
+| INL | 40 mismatch samples, slow, output at 2.3 V | at most 0.3 | 0.00463 (sample 14) | | 0.0226 (sample 9) | LSB | met | extracted core | S |
+| DNL | 40 mismatch samples, slow, output at 2.3 V | at most 0.3 | 0.00416 (sample 14) | | 0.0185 (sample 13) | LSB | met | extracted core | S |
+| compliance | code 7, 0 V to VDDA - 0.7 V against the current at 0.5 V, slow | at most 1 | | | 0.417 (slow) | % | met | extracted core | S |
+| turn-on overshoot | code 7, resistor current | at most 8 (stretch 4) | 0.000106 (slow) | 0.000133 | 0.0140 (fast) | % | met, stretch met | extracted core | S |
+| turn-on overshoot | codes 1 and 4 | at most 8 | 0.000123 (tt, code 4) | 0.000233, 0.000123 | 0.00600 (fast, code 4) | % | met | extracted core | S |
+| settling within 1% | code 7, held at slow | at most 5 | 0.231 (fast) | 0.274 | 0.314 (slow) | us | met | extracted core | S |
+| settling within 1% | codes 1 and 4 | at most 5 | 0.237 (fast, code 4) | 0.253, 0.263 | 0.286 (slow, code 4) | us | met | extracted core | S |
+| quiescent current | VDDA and VDD, output off, worst of idle, setup and gap, held at tt | at most 60 | 32.9 (slow) | 33.3 | 34.0 (fast) | uA | met | extracted core | S |
+| terminal charge | code 7, first 5 us of STIM, against the settled current | within 2 | -4.65 (slow) | -3.14 | -1.45 (fast) | pC | **not met** at tt and slow | extracted core | S |
+| terminal charge | codes 1 and 4, first 5 us of STIM | within 2 | -2.23 (slow, code 4) | -0.355, -1.71 | -0.285 (fast, code 1) | pC | **not met** at slow, code 4 | extracted core | S |
+| terminal current peak | code 7, above the settled current | | 0.106 (slow) | 19.7 | 34.3 (fast) | % | printed, no row | extracted core | S |
+| vbp landing | code 7, 20 ns to 2 us after the STIM edge | within 5 | -4.46 (fast) | +0.812 | +3.13 (slow) | mV | met | extracted core | S |
+| vbp landing | codes 1 and 4 | within 5 | -1.68 (fast, code 4) | -0.554, +0.819 | +2.58 (slow, code 4) | mV | met | extracted core | S |
+| vbc step | code 7 | within 25 (budget, no row) | -21.6 (slow) | -20.8 | -17.8 (fast) | mV | within the budget | extracted core | S |
+| function checks | whole circuit with the sequencer, code 7 and codes 1 and 4 | 0 failed | 0 | 0 | 0 | | met | extracted core | S |
+| guard trip, clock stopped | 20 us into STIM, after the last clock edge | 3 to 8 | 4.63 (fast) | 5.83 | 7.18 (slow) | us | met | extracted core | S |
+| guard trip, VDD lost | VDD falls in 1 us, 20 us into STIM | 3 to 8 | 4.64 (fast) | 5.86 | 6.69 (slow) | us | met | extracted core | S |
+| load current after a trip | clock stopped, from 1 us after the trip | at most 1 | 1.73e-5 (tt) | 1.73e-5 | 4.10e-5 (slow) | uA | met | extracted core | S |
+| load current after a trip | VDD lost, from 1 us after the trip | at most 1 | 1.16e-7 (slow) | 1.35e-7 | 1.76e-7 (fast) | uA | met | extracted core | S |
+| power-up | VDDA ramped in 10 us with VDD at 0 V, largest load current | 0 errors (force low, or load above 1 uA) | 0.0544 (slow) | 0.0551 | 0.0653 (fast) | uA | met, 0 errors | extracted core | S |
+| charge balance | 20 us of code 7 into 100 nF in series with the load, charge left after SHORT against an ideal short, slow | within 1 | | | +0.629 (slow) | points | met | extracted core | S |
+| terminal current in GAP | from 1 us after stop, slow | at most 1 | | | 0.0954 (slow) | uA | met | extracted core | S |
+| unit match | worst unit against the mean, output at 2.3 V, no mismatch | at most 0.5 | 0.00182 (tt) | 0.00182 | 0.00351 (slow) | % | met | extracted core with resistance | C |
+| DRC and LVS of hoist_core | KLayout and Magic rules | clean, matched | | | | | no violation, 130 devices and 26 ports match | drawn layout | C |
+| model against transistor overshoot | 12 STIM entries per corner (codes 1, 4 and 7, pre-bias on and off, with and without 10 pF) | at most 2 | 0.2262 (slow) | 0.3473 | 1.259 (fast) | pp | met in run M, not yet in a whole sign-off run | model against extracted core | M |
+| model against transistor terminal charge | the same 12 entries, first 1.5 us | at most 1 | 0.333 (fast) | 0.5655 | 0.6804 (slow) | pC | met in run M | model against extracted core | M |
+| model vbp landing | worst of codes 1 to 7, pre-bias on, bench load | within 5 | -4.301 (fast) | +0.7559 | +3.236 (slow) | mV | met in run M | model | M |
+| sequencer bench | self-checking bench in Icarus | 0 failed | | 0 of 74,714 checks | | | met | RTL | S |
+| reset test | output bits unknown after reset, Icarus | 0 | | 0 | | | met | RTL | S |
+| flow route | DRC markers left by the detailed router | 0 | | 0 | | | met | hoist_seq layout | F |
+| flow setup slack | ss_n40C_1v60 and ff_n40C_1v95, 5% derate, 400 ns clock | at least 0 | 196.880 (slow) | | 199.169 (fast) | ns | met | hoist_seq layout | F |
+| flow hold slack | as above | at least 0 | 0.301 (fast) | | 0.984 (slow) | ns | met | hoist_seq layout | F |
+
+In the charge balance run, 82.5% of the pulse charge is left on the 100 nF at the end of SHORT, against 81.9% for an ideal short. Most of it is not the DAC's doing, because the electrode discharges through the 5 kOhm with a 500 us time constant. The short stays closed in IDLE, so the electrode keeps balancing between pulses.
+
+## Curves
+
+The turn-on at codes 1, 4 and 7 into the bench load, on the extracted core (solid) and from the model (dashed), with the pre-bias on. These are the STIM entries of run M, where the shifters are driven directly and the STIM edge is at 1.1 us. The resistor current is what the electrode sees, and the terminal current is the current at the DAC pin, including the charge of the 10 pF. The terminal current is drawn as a 10 ns running mean, because ngspice's trapezoidal steps and the model's held runs leave a sample-to-sample ripple on it. Its first 10 ns hold the delay to the unit current and the spike of the output switch, both of which the terminal charge row counts.
+
+![turn-on, tt](datasheet/turn_on_tt.png)
+
+![turn-on, slow](datasheet/turn_on_slow.png)
+
+![turn-on, fast](datasheet/turn_on_fast.png)
+
+Output current at code 7 against the output voltage, from the compliance bench of run S at the slow corner (extracted core). The short spikes every microsecond are the edges of the running clock, which keeps the guard released during the sweep, and they are part of the 0.417% figure.
+
+![compliance](datasheet/compliance.png)
+
+INL and DNL of the 40 mismatch samples of run S at the slow corner, output at 2.3 V (extracted core, mismatch on every device).
+
+![INL and DNL](datasheet/linearity.png)
+
+The drawn core, plotted by `make layout`. MD sits in the centre column and each unit's five columns are placed so that their positions, counted from MD, sum to zero. The design notes give the arrangement.
+
+![hoist_core](hoist_core.png)
+
+The PNGs under `doc/datasheet` are written by `make plots` (`tools/plot_datasheet.py`, which needs matplotlib), from the folders of runs S and M.
+
+## Safety behaviour
+
+Every shifter output is low when force is high, and low is the safe state of every control: units off, pre-bias segments out, output switch open and short closed. That is why the short is shifted as shtn. hoist_guard holds force high at power-up and drives it high again 3 to 8 us after the last clock edge, so a stopped clock, a lost VDD or a shifter latched in a random state never leaves current flowing. The clock's own shifter is never forced, so the guard always sees the clock. The figures are in the guard rows above. With the clock stopped in STIM, the load current from 1 us after the trip is at most 4.10e-5 uA, and with VDD lost at most 1.76e-7 uA.
+
+The sequencer ends STIM on its own after 1024 clocks without a stop. It then goes straight to SHORT, for as many clocks as STIM lasted, and sets tmo until the next start. The timeout needs the clock, which is why the guard is there.
+
+The short closes iout to ground whenever shtn_h is low, which is in IDLE, in SHORT and whenever force is high. iarr is clamped to ground while the short is closed and released with it, one clock before STIM, so the output switch never closes onto a charged node.
+
+At power-up each shifter comes up with its output low, set by two 20 fF capacitors on its latch, and force is high, so nothing flows until the clock runs and the sequencer drives oen. With VDDA ramped over 10 us and VDD held at 0 V, the load current stayed below 0.0653 uA at every corner (run S). rst_n is asynchronous, and the Icarus reset test finds no unknown output bit after it.
+
+With no reference current, the NMOS sinks carry nothing, vbp rises to VDDA and the units are off. The guard's 1 uA bias ibg also comes from the reference, so its trip time is not defined then. No testbench runs without the reference, so this case is by design and has not been simulated.
+
+## Changes from the 65 nm design
+
+The architecture, seven thermometer units with a pre-biased gate line, comes from a 65 nm design with a 2.5 V analog domain. Moving it to SKY130 changed the supply, and the failing cases found while reviewing and building it here (see the design review and the design notes) added the other points below.
+
+- The analog domain is VDDA = 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, because 1.8 V MOS cannot hold the electrode compliance of 0 V to VDDA - 0.7 V. The logic stays at 1.8 V on sky130_fd_sc_hd, which brings in the thirteen level shifters.
+- A clock guard was added. Stop and the timeout both need the clock, so a clock that stopped in STIM would have left 350 uA flowing. Every shifter takes force from the guard, and low outputs mean safe.
+- The vbc kick is cancelled. The seven M2 gates falling from VDDA onto vbc lifted it by 237 mV in the first cut (schematic), and the units started about 30% low. One 40 fF MIM per unit share from vbc to each pre_h segment pulls the charge back out, and the step is now -17.8 to -21.6 mV (run S). The MD cascode takes its gate from a second replica, vbcd, so what remains of the kick never reaches the vbp diode.
+- The output has a clamp. iarr floated near 2 V with the output off, and closing the output switch dumped it into the load (2.85 mA for about 1 ns at tt in the first cut). An NMOS now holds iarr at ground while the short is closed.
+- The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 8 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row.
+- The M2 gate switch to vbc is a transmission gate, because vbc is near 1.3 V at the slow corner and a PMOS whose well is at VDDA cannot pass it.
+- M1 is 2 um long and M2 1 um. With 1 um and 0.5 um the compliance bench gave 2.8% droop. Every unit is five fingers of exactly the MD device, because one wide device fell into another bin of the kit's model and came out 6% low.
+- The pre-bias share is sized from switch-on transients of the whole DAC at tt, ss and ff (`make size`) and takes the middle of the three, 1.94% of MD. A share sized from one unit's charge overcorrected by 14 to 25 mV.
+- SHORT lasts the longer of 100 clocks and the STIM before it, and the short stays closed in IDLE, because the electrode discharges through the tissue resistance and 100 clocks would return too little of a long pulse's charge.
+
+## Stability and start-up
+
+No block contains a feedback amplifier, and no block is self-biased. Every bias current is a copy of the reference, so there is no start-up circuit and no loop to compensate. The table says what sets each block's state.
+
+| block | what holds its state | how fast it recovers, or how it starts |
+|---|---|---|
+| hoist_mirror | diode-connected nodes only, each with its decoupling: vbp on MD through its cascode, vbc and vbcd on their replicas | vbp time constant 119.8 ns (tt), 118.2 ns (slow), 120.6 ns (fast), vbc 253.5 ns, 259 ns and 246.5 ns (run M), against the 0.5 us of the settling budget at the slow corner |
+| hoist_prebias | joins the vbp diode in setup | lifts vbp by 25.5 mV (tt), 24.4 mV (slow) and 26.4 mV (fast) at code 7 (run M, summary printed by `make model`) |
+| hoist_core, hoist_array | open-loop cascode current sources | settled within 1% in 0.314 us at the slow corner (run S) |
+| hoist_outsw | switches only | |
+| hoist_guard | a charge pump against a leak from ibg, with one device that adds hysteresis once force is high | its hold capacitor sits on VDDA, so force comes up high with VDDA (power-up row) |
+| hoist_ls | cross-coupled latch, bistable by design | comes up with its output low, set by two 20 fF capacitors, and force drives it low |
+| hoist_seq | registers | asynchronous reset to IDLE |
+
+The line capacitances behind those time constants, taken by the model bench at code 7, are 9.5 pF on vbp and 6.5 pF on vbc at tt, more than the 5.4 pF of decoupling because of the gates and wiring on each line.
+
+## Rows not met and parts not run
+
+These are the entries of `signoff/pending` at the time of writing, with their best figures.
+
+| entry | state | best figure |
+|---|---|---|
+| hoist_stim:spec:terminal_charge | not met after three recorded attempts (design notes, Terminal charge) | -4.65 pC at slow and -3.14 pC at tt against 2 pC, -1.45 pC at fast (run S) |
+| hoist_stim:spec:codes_terminal_charge | not met at slow, code 4 | -2.23 pC at slow, code 4 (run S), with every other code and corner within 2 pC |
+| hoist_stim:spec:model_overshoot | the model bench exists but has not been part of a whole sign-off run | 1.259 pp at fast against 2 pp (run M) |
+| model | `make model` runs, but no whole sign-off run has included it yet | run M |
+| random_full_scale | still listed, though the Model records now hold the record | 1.59% (fast) to 1.88% (slow) one sigma against the 1.5% budget (run R) |
+| fault_circuit_model | the planted fault vbp_decoupling_mf is configured but has not been run | none |
+
+About half of the terminal charge is spent in the first 5 ns, the delay from the clock edge to the unit current (about 4.5 ns of 350 uA), and most of the rest charges the DAC's own output node (design notes, Terminal charge, schematic). The resistor current, which the overshoot row reads, does not show it behind the 10 pF. The model puts the terminal charge over its shorter 1.5 us window past -2 pC at codes 6 and 7 at tt and at codes 5 to 7 at slow (run M), so by the model codes 5 and 6, which no transistor bench runs, miss the row as well.
+
+The random full-scale error is above the 1.5% one-sigma budget of the design review. The model record gives 1.73% (tt), 1.88% (slow) and 1.59% (fast) one sigma over 10,000 dies, with 98.10%, 98.34% and 97.53% of the dies within 5% and the worst at +8.78% (run R, Model records, Full scale over mismatch). The code 7 currents of the 40 linearity samples of run S point the same way, with a spread of 2.11% one sigma about a mean of 353.9 uA (extracted core, printed by `make plots`). MD sets most of it, with 1.572% (tt), 1.711% (slow) and 1.45% (fast) one sigma alone against 0.5947%, 0.6745% and 0.5217% for the NMOS pair (block runs of run M, copies of the devices as schematics). No row holds full scale over mismatch, and the full-scale row above is the circuit without mismatch.
+
+The flow rows and the model rows model_charge and model_landing are met in runs F and M but have not yet been part of a whole sign-off run. No testbench runs a clock other than 1 MHz or runs without the reference current.
+
+When a newer whole sign-off run exists, the table of electrical characteristics, the runs table and the PNGs (`make plots`) are refreshed from it.
