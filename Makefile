@@ -59,9 +59,13 @@ model: rtl build/layout/hoist_core.gds
 	signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3
 	$(PYTHON) model/hoist_model.py $(MODEL_RUNS)
 
-# Needs matplotlib. Draws doc/datasheet from the last whole sign-off run and make model, simulating nothing
+# Needs matplotlib. Draws doc/datasheet from a whole sign-off run and a model bench run, simulating nothing
+PLOT_SIGNOFF ?= build/signoff/hoist_stim
+PLOT_MODEL ?= $(MODEL_RUNS)
+PLOT_RUN ?= the last sign-off run
+
 plots:
-	$(PYTHON) tools/plot_datasheet.py build/signoff/hoist_stim $(MODEL_RUNS)
+	$(PYTHON) tools/plot_datasheet.py $(PLOT_SIGNOFF) $(PLOT_MODEL) --run "$(PLOT_RUN)"
 
 # Records too long for CI, written to doc/records from the parameters of make model
 records:

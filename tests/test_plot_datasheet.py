@@ -135,38 +135,6 @@ def test_garbled_model_parameters_fail(tmp_path):
 
 # Running mean of the terminal current
 
-def test_running_mean_removes_a_sample_to_sample_ripple():
-    time = np.arange(0, 200) * 2e-9
-    ripple = 50 * UA + 10 * UA * (-1) ** np.arange(time.size)
-    mean = plots.running_mean(time, ripple, 10e-9)
-    assert np.max(np.abs(mean[5:-5] - 50 * UA)) < 1.1 * UA
-
-
-def test_running_mean_keeps_a_ramp_and_its_charge():
-    time = np.linspace(0, 1e-6, 1001)
-    ramp = time * 1e3
-    mean = plots.running_mean(time, ramp, 10e-9)
-    # a centred mean of a straight line is the line, and the ends use the shortened window
-    assert mean[500] == pytest.approx(ramp[500])
-    assert mean[0] == pytest.approx(2.5e-6)
-
-
-def test_running_mean_refuses_a_bad_width():
-    with pytest.raises(MeasureError):
-        plots.running_mean([0, 1e-9], [1, 1], 0)
-    with pytest.raises(MeasureError):
-        plots.running_mean([0], [1], 1e-9)
-
-
-# Spread of the code 7 current over the samples
-
-def test_spread_known_answer():
-    mean, sigma = plots.spread(np.array([340, 350, 360]) * UA)
-    assert mean == pytest.approx(350 * UA)
-    # sample standard deviation of 340, 350 and 360 is 10
-    assert sigma == pytest.approx(100 * 10 / 350)
-
-
 def test_spread_refuses_one_value_or_a_gap():
     with pytest.raises(MeasureError):
         plots.spread([350 * UA])

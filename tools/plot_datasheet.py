@@ -24,7 +24,6 @@ COMMAND = "make plots (tools/plot_datasheet.py)"
 CORNERS = ("tt", "slow", "fast")
 TURN_ON_CODES = (1, 4, 7)
 TURN_ON_SPAN = 1.2e-6
-TERMINAL_MEAN = 10e-9
 COMPLIANCE_CORNER = "slow"
 LINEARITY_CORNER = "slow"
 
@@ -98,29 +97,15 @@ def model_turn_on(parameters, code):
 
 # Curves
 
-def running_mean(time, values, width):
-    """Mean of values over a window of width centred on every sample, shortened at both ends of the data."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.size < 2 or not width > 0:
-        raise MeasureError("a running mean needs two samples and a positive width")
-    charge = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
-    start = np.maximum(time - width / 2, time[0])
-    end = np.minimum(time + width / 2, time[-1])
-    return (np.interp(end, time, charge) - np.interp(start, time, charge)) / (end - start)
-
-
 def turn_on_curves(wave, entry, span=TURN_ON_SPAN, load_r=hoist_model.LOAD_R):
-    """Resistor and terminal current in uA against time after the STIM edge in ns.
-
-    The terminal current is a 10 ns running mean. Both ngspice's trapezoidal steps through the load
-    capacitor and the model's held runs leave a sample-to-sample ripple on it that would hide the curve."""
+    """Resistor and terminal current in uA against time after the STIM edge in ns."""
     wave.require(["v(term)", "i(vterm)"])
     time, resistor = hoist_measure.window(wave.time, wave["v(term)"] / load_r, entry, entry + span, "turn-on")
     _, terminal = hoist_measure.window(wave.time, wave["i(vterm)"], entry, entry + span, "turn-on")
     return {
         "time_ns": (time - entry) / 1e-9,
         "resistor_ua": resistor / MICRO,
-        "terminal_ua": running_mean(time, terminal, TERMINAL_MEAN) / MICRO,
+        "terminal_ua": terminal / MICRO,
     }
 
 
@@ -197,7 +182,7 @@ def save(figure, path, source):
     image.save(path, optimize=True, pnginfo=text)
 
 
-def plot_turn_on(corner, transistors, models, path):
+def plot_turn_on(corner, transistors, models, path, run):
     from matplotlib.lines import Line2D
 
     figure, (top, bottom) = new_figure(2)
@@ -208,7 +193,7 @@ def plot_turn_on(corner, transistors, models, path):
             axes.plot(models[code]["time_ns"], models[code][column], color=colour, lw=1.2, ls="--")
     top.set_title(f"Turn-on at the {CORNER_LABELS[corner]}, 5 kOhm with 10 pF, pre-bias on")
     top.set_ylabel("resistor current (uA)")
-    bottom.set_ylabel(f"terminal current,\n{TERMINAL_MEAN / 1e-9:.0f} ns mean (uA)")
+    bottom.set_ylabel("terminal current (uA)")
     bottom.set_xlabel("time after the STIM edge (ns)")
     bottom.set_xlim(0, TURN_ON_SPAN / 1e-9)
     for axes in (top, bottom):
@@ -218,10 +203,10 @@ def plot_turn_on(corner, transistors, models, path):
     handles += [Line2D([], [], color="0.2", lw=1.2), Line2D([], [], color="0.2", lw=1.2, ls="--")]
     labels = [f"code {code}" for code in TURN_ON_CODES] + ["extracted core", "model"]
     top.legend(handles, labels, ncol=5, fontsize=8, loc="upper center")
-    save(figure, path, f"Extracted core (solid) and model (dashed), make model run, {corner}")
+    save(figure, path, f"Extracted core (solid) and model (dashed), model bench of {run}, {corner}")
 
 
-def plot_compliance(curve, path):
+def plot_compliance(curve, path, run):
     figure, (axes,) = new_figure()
     axes.plot(curve["vout"], curve["iout_ua"], color="tab:green", lw=0.8,
               label=f"output current, largest deviation {curve['droop_pct']:.2f}%")
@@ -235,10 +220,10 @@ def plot_compliance(curve, path):
     axes.set_ylabel("output current (uA)")
     axes.grid(True, lw=0.4, alpha=0.5)
     axes.legend(fontsize=8, loc="lower left")
-    save(figure, path, f"Extracted core, compliance bench of the sign-off run, {COMPLIANCE_CORNER}")
+    save(figure, path, f"Extracted core, compliance bench of {run}, {COMPLIANCE_CORNER}")
 
 
-def plot_linearity(errors, full_scale, path):
+def plot_linearity(errors, full_scale, path, run):
     figure, (top, bottom) = new_figure(2)
     codes = np.arange(len(hoist_measure.CODES))
     for inl, dnl in errors:
@@ -258,12 +243,12 @@ def plot_linearity(errors, full_scale, path):
     mean, sigma = full_scale
     top.text(0.99, 0.95, f"code 7 current {mean / MICRO:.1f} uA mean, {sigma:.2f}% one sigma",
              transform=top.transAxes, ha="right", va="top", fontsize=8)
-    save(figure, path, f"Extracted core, linearity bench of the sign-off run, {LINEARITY_CORNER}")
+    save(figure, path, f"Extracted core, linearity bench of {run}, {LINEARITY_CORNER}")
 
 
 # Main
 
-def make_plots(signoff_run, model_run, out):
+def make_plots(signoff_run, model_run, out, run="the last sign-off run"):
     missing = missing_inputs(signoff_run, model_run)
     if missing:
         raise PlotError("missing input:\n  " + "\n  ".join(missing))
@@ -284,18 +269,18 @@ def make_plots(signoff_run, model_run, out):
             transistors[code] = turn_on_curves(wave, hoist_model.ENTRY)
             models[code] = turn_on_curves(model_turn_on(parameters, code), hoist_model.ENTRY)
         written.append(out / f"turn_on_{corner}.png")
-        plot_turn_on(corner, transistors, models, written[-1])
+        plot_turn_on(corner, transistors, models, written[-1], run)
 
     wave = hoist_measure.read_wrdata(compliance_file(signoff_run), hoist_measure.COMPLIANCE_COLUMNS)
     written.append(out / "compliance.png")
-    plot_compliance(compliance_curve(wave), written[-1])
+    plot_compliance(compliance_curve(wave), written[-1], run)
 
     samples = [sample_currents(path) for path in linearity_files(signoff_run)]
     full_scale = spread([currents[-1] for currents in samples])
     print(f"code 7 current over {len(samples)} linearity samples: {full_scale[0] / MICRO:.1f} uA mean, "
           f"{full_scale[1]:.2f}% one sigma")
     written.append(out / "linearity.png")
-    plot_linearity([transfer_errors(currents) for currents in samples], full_scale, written[-1])
+    plot_linearity([transfer_errors(currents) for currents in samples], full_scale, written[-1], run)
     return written
 
 
@@ -306,9 +291,10 @@ def main(argv=None):
     parser.add_argument("model_run", nargs="?", type=Path, default=MODEL_RUN,
                         help=f"model bench folder of make model (default {MODEL_RUN})")
     parser.add_argument("--out", type=Path, default=OUT, help=f"folder for the PNGs (default {OUT})")
+    parser.add_argument("--run", default="the last sign-off run", help="name of the run, printed under each plot")
     args = parser.parse_args(argv)
     try:
-        for path in make_plots(args.signoff_run, args.model_run, args.out):
+        for path in make_plots(args.signoff_run, args.model_run, args.out, args.run):
             print(f"wrote {path}")
     except (PlotError, MeasureError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
