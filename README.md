@@ -40,7 +40,7 @@ Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it
 
 hoist_core is drawn, and every row of `signoff/hoist_stim.toml` simulates its layout extracted by Magic with capacitance, beside the other blocks as schematics with junction areas and estimated wire loads. The core's own row comes from its layout extracted with resistance. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-Sign-off runs of `.ci/run` on a clean clone of these sources, 2026-12-20: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (the terminal charge rows, the model and the flow are on the pending list), which gave the figures below. A figure in parentheses was printed by the same run at a corner where the row is not held.
+Sign-off runs of `.ci/run` on a clean clone of commit ae4ad54, 2026-12-21: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (only the two terminal charge rows fail, and both are on the pending list), which gave the figures below. The four planted faults of CI were each caught, and the fifth runs only at a release. A figure in parentheses was printed by the same run at a corner where the row is not held.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -68,12 +68,15 @@ Sign-off runs of `.ci/run` on a clean clone of these sources, 2026-12-20: `signo
 | guard trip, VDD lost in STIM | 3 to 8 us | 5.86 us | 6.69 us | 4.64 us | extracted core | met |
 | load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | extracted core | met |
 | VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | extracted core | met |
-| model against transistor overshoot | at most 2 pp | | | | | not built |
-| flow route and slack of hoist_seq | 0 violations, no negative slack | | | | | not built |
+| model against transistor overshoot, 12 STIM entries | at most 2 pp | 0.26 pp | 0.14 pp | 1.19 pp | model against extracted core | met |
+| model against transistor terminal charge, 12 STIM entries | at most 1 pC | 0.79 pC | 0.68 pC | 0.53 pC | model against extracted core | met |
+| vbp landing by the model, codes 1 to 7 | within 5 mV | +0.99 mV | +2.91 mV | -3.61 mV | model from extracted block runs | met |
+| hoist_seq flow: route violations | 0 | 0 | | | stock OpenROAD flow, sky130hd | met |
+| hoist_seq flow: setup and hold slack, 400 ns clock, 5% derate | at least 0 ns | | setup 196.9 ns, hold 0.984 ns | setup 199.2 ns, hold 0.301 ns | stock OpenROAD flow, sky130hd | met |
 
 The turn-on is read at the DAC's own terminal as well as in the load resistor. The pre-bias lands vbp within 5 mV of its bias at every corner and code, where the first cut's pre-bias overcorrected by 14 to 25 mV and left vbp as far off as no pre-bias at all. With the iarr clamp and the vbc cancellation, the terminal charge over the first 5 us went from -9.1, -9.2 and -6.0 pC (tt, slow, fast, first cut, schematic) to the figures above. What is left is mostly the 4.5 ns from the clock edge to the unit current and the charge of the DAC's own output node, which the 2 pC row does not leave room for, so that row stays open after three recorded attempts (`doc/design_notes.md`, Terminal charge). The resistor current, which the specification's overshoot row reads, never shows any of this behind the load's 10 pF.
 
-Figures not yet met, and parts not built yet, are listed in `signoff/pending`.
+Figures not yet met are listed in `signoff/pending`. Besides the two terminal charge rows, it holds the random full-scale error: the model record gives 1.58 to 1.88% one sigma over 10,000 dies against the plan's 1.5% budget, because MD is a single unit finger (design notes, Random full-scale error). The datasheet (`doc/datasheet.md`) gives every figure with its run, and the Model records (`doc/records`) hold the longer sweeps made through the model.
 
 ## Running it
 

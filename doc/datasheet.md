@@ -112,20 +112,20 @@ The figures come from the runs below. "Extracted core" means hoist_core as extra
 
 | run | command | finished | circuit |
 |---|---|---|---|
-| S | `signoff run signoff/hoist_stim.toml`, whole, in this tree (`build/signoff/hoist_stim`) | 2026-12-20 22:23 UTC | extracted core |
-| C | `signoff run signoff/hoist_core.toml` in this tree (`build/signoff/hoist_core`), SIGNOFF PASS | 2026-12-20 22:02 UTC | hoist_core extracted with resistance and capacitance |
-| M | `make model`, that is `signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3` | 2026-12-21 00:00 UTC | block runs on the extracted core, and the model fitted to them |
-| F | `signoff sim signoff/hoist_stim.toml flow --corner tt` | 2026-12-20 23:45 UTC | hoist_seq through the stock OpenROAD flow |
-| R | `make records`, written to the Model records | 2026-12-21 00:05 UTC | the model with the parameters of run M, and DC runs of the extracted core |
+| S | `signoff run signoff/hoist_stim.toml`, whole, in `.ci/run` on a clean clone of commit ae4ad54, SIGNOFF OPEN | 2026-12-21 00:54 UTC | extracted core |
+| C | `signoff run signoff/hoist_core.toml` in the same `.ci/run`, SIGNOFF PASS | 2026-12-21 00:28 UTC | hoist_core extracted with resistance and capacitance |
+| M | the model bench of run S (`tools/model_bench.py`); `make model` gave the same figures at 00:22 UTC | 2026-12-21 00:36 UTC | block runs on the extracted core, and the model fitted to them |
+| F | the flow bench of run S (`flow/run.sh`) | 2026-12-21 00:36 UTC | hoist_seq through the stock OpenROAD flow |
+| R | `make records` on the parameters of `make model`, written to the Model records | 2026-12-21 00:25 UTC | the model, and DC runs of the extracted core |
 
-Run S ended with verdict FAIL, because the two terminal charge rows that it misses were not yet on the pending list. The clean-clone CI run in the README, of the same circuit files, reports the same figures at its own precision with SIGNOFF OPEN. Figures of runs S and C are the printed values rounded to three significant digits (four for the settled current), and those of runs M, F and R are as printed. The min and max columns are the extremes over the three corners, or over the samples or codes named, and typ is the tt value. Where a row is held at one corner only, its figure is in the max column.
+Figures of runs S and C are the printed values rounded to three significant digits (four for the settled current), and those of runs M, F and R are as printed. The min and max columns are the extremes over the three corners, or over the samples or codes named, and typ is the tt value. Where a row is held at one corner only, its figure is in the max column.
 
 | parameter | conditions | limit | min | typ | max | unit | status | source | run |
 |---|---|---|---|---|---|---|---|---|---|
 | full-scale error | code 7, against 35 x iref | within 5 (stretch 2) | +0.461 (slow) | +0.876 | +1.27 (fast) | % | met, stretch met | extracted core | S |
 | settled output current | code 7 | | 352.9 (slow) | 354.7 | 356.3 (fast) | uA | printed, no row | extracted core | S |
-| full-scale error over mismatch | one sigma over 10,000 model dies | 1.5 (budget, no row) | 1.59 (fast) | 1.73 | 1.88 (slow) | % | **above the budget** | model | R |
-| dies with full scale within 5% | the same 10,000 dies | | 97.53 (fast) | 98.10 | 98.34 (slow) | % | no row | model | R |
+| full-scale error over mismatch | one sigma over 10,000 model dies | 1.5 (budget, no row) | 1.58 (fast) | 1.72 | 1.88 (slow) | % | **above the budget** | model | R |
+| dies with full scale within 5% | the same 10,000 dies | | 98.93 (slow) | 99.05 | 99.05 (tt) | % | no row | model | R |
 | full-scale span over VDDA | DC, code 7, VDDA 3.0 to 3.6 V at each corner's temperature | | 0.45 (fast) | 0.47 | 0.50 (slow) | % | no row | extracted core | R |
 | full-scale span over temperature | DC, code 7, -20 to 85 C at each corner's VDDA | | 0.16 (fast) | 0.18 | 0.21 (slow) | % | no row | extracted core | R |
 | INL | 40 mismatch samples, slow, output at 2.3 V | at most 0.3 | 0.00463 (sample 14) | | 0.0226 (sample 9) | LSB | met | extracted core | S |
@@ -152,9 +152,9 @@ Run S ended with verdict FAIL, because the two terminal charge rows that it miss
 | terminal current in GAP | from 1 us after stop, slow | at most 1 | | | 0.0954 (slow) | uA | met | extracted core | S |
 | unit match | worst unit against the mean, output at 2.3 V, no mismatch | at most 0.5 | 0.00182 (tt) | 0.00182 | 0.00351 (slow) | % | met | extracted core with resistance | C |
 | DRC and LVS of hoist_core | KLayout and Magic rules | clean, matched | | | | | no violation, 130 devices and 26 ports match | drawn layout | C |
-| model against transistor overshoot | 12 STIM entries per corner (codes 1, 4 and 7, pre-bias on and off, with and without 10 pF) | at most 2 | 0.2262 (slow) | 0.3473 | 1.259 (fast) | pp | met in run M, not yet in a whole sign-off run | model against extracted core | M |
-| model against transistor terminal charge | the same 12 entries, first 1.5 us | at most 1 | 0.333 (fast) | 0.5655 | 0.6804 (slow) | pC | met in run M | model against extracted core | M |
-| model vbp landing | worst of codes 1 to 7, pre-bias on, bench load | within 5 | -4.301 (fast) | +0.7559 | +3.236 (slow) | mV | met in run M | model | M |
+| model against transistor overshoot | 12 STIM entries per corner (codes 1, 4 and 7, pre-bias on and off, with and without 10 pF) | at most 2 | 0.1415 (slow) | 0.2634 | 1.185 (fast) | pp | met | model against extracted core | M |
+| model against transistor terminal charge | the same 12 entries, first 1.5 us | at most 1 | 0.5299 (fast) | 0.7898 | 0.7898 (tt) | pC | met | model against extracted core | M |
+| model vbp landing | worst of codes 1 to 7, pre-bias on, bench load | within 5 | -3.605 (fast) | +0.9908 | +2.913 (slow) | mV | met | model | M |
 | sequencer bench | self-checking bench in Icarus | 0 failed | | 0 of 74,714 checks | | | met | RTL | S |
 | reset test | output bits unknown after reset, Icarus | 0 | | 0 | | | met | RTL | S |
 | flow route | DRC markers left by the detailed router | 0 | | 0 | | | met | hoist_seq layout | F |
@@ -165,7 +165,7 @@ In the charge balance run, 82.5% of the pulse charge is left on the 100 nF at th
 
 ## Curves
 
-The turn-on at codes 1, 4 and 7 into the bench load, on the extracted core (solid) and from the model (dashed), with the pre-bias on. These are the STIM entries of run M, where the shifters are driven directly and the STIM edge is at 1.1 us. The resistor current is what the electrode sees, and the terminal current is the current at the DAC pin, including the charge of the 10 pF. The terminal current is drawn as a 10 ns running mean, because ngspice's trapezoidal steps and the model's held runs leave a sample-to-sample ripple on it. Its first 10 ns hold the delay to the unit current and the spike of the output switch, both of which the terminal charge row counts.
+The turn-on at codes 1, 4 and 7 into the bench load, on the extracted core (solid) and from the model (dashed), with the pre-bias on. These are the STIM entries of run M, where the shifters are driven directly and the STIM edge is at 1.1 us. The resistor current is what the electrode sees, and the terminal current is the current at the DAC pin, including the charge of the 10 pF. The first 10 ns of the terminal current hold the delay to the unit current and the spike of the output switch, both of which the terminal charge row counts.
 
 ![turn-on, tt](datasheet/turn_on_tt.png)
 
@@ -229,23 +229,18 @@ No block contains a feedback amplifier, and no block is self-biased. Every bias 
 
 The line capacitances behind those time constants, taken by the model bench at code 7, are 9.5 pF on vbp and 6.5 pF on vbc at tt, more than the 5.4 pF of decoupling because of the gates and wiring on each line.
 
-## Rows not met and parts not run
+## Rows not met
 
-These are the entries of `signoff/pending` at the time of writing, with their best figures.
+These are the entries of `signoff/pending` after run S, with their best figures.
 
 | entry | state | best figure |
 |---|---|---|
 | hoist_stim:spec:terminal_charge | not met after three recorded attempts (design notes, Terminal charge) | -4.65 pC at slow and -3.14 pC at tt against 2 pC, -1.45 pC at fast (run S) |
-| hoist_stim:spec:codes_terminal_charge | not met at slow, code 4 | -2.23 pC at slow, code 4 (run S), with every other code and corner within 2 pC |
-| hoist_stim:spec:model_overshoot | the model bench exists but has not been part of a whole sign-off run | 1.259 pp at fast against 2 pp (run M) |
-| model | `make model` runs, but no whole sign-off run has included it yet | run M |
-| random_full_scale | still listed, though the Model records now hold the record | 1.59% (fast) to 1.88% (slow) one sigma against the 1.5% budget (run R) |
-| fault_circuit_model | the planted fault vbp_decoupling_mf is configured but has not been run | none |
+| hoist_stim:spec:codes_terminal_charge | not met at slow, code 4, after the same attempts | -2.23 pC at slow, code 4 (run S), with every other code and corner within 2 pC |
+| random_full_scale | the model record is above the plan's random budget, which no row of the specification holds | 1.58% (fast) to 1.88% (slow) one sigma against 1.5% (run R) |
 
-About half of the terminal charge is spent in the first 5 ns, the delay from the clock edge to the unit current (about 4.5 ns of 350 uA), and most of the rest charges the DAC's own output node (design notes, Terminal charge, schematic). The resistor current, which the overshoot row reads, does not show it behind the 10 pF. The model puts the terminal charge over its shorter 1.5 us window past -2 pC at codes 6 and 7 at tt and at codes 5 to 7 at slow (run M), so by the model codes 5 and 6, which no transistor bench runs, miss the row as well.
+About half of the terminal charge is spent in the first 5 ns, the delay from the clock edge to the unit current (about 4.5 ns of 350 uA), and most of the rest charges the DAC's own output node (design notes, Terminal charge, schematic). The resistor current, which the overshoot row reads, does not show it behind the 10 pF. The model puts the terminal charge over its shorter 1.5 us window past -2 pC from code 5 at tt and at slow (run R), so by the model codes 5 and 6, which no transistor bench runs, miss the row as well.
 
-The random full-scale error is above the 1.5% one-sigma budget of the design review. The model record gives 1.73% (tt), 1.88% (slow) and 1.59% (fast) one sigma over 10,000 dies, with 98.10%, 98.34% and 97.53% of the dies within 5% and the worst at +8.78% (run R, Model records, Full scale over mismatch). The code 7 currents of the 40 linearity samples of run S point the same way, with a spread of 2.11% one sigma about a mean of 353.9 uA (extracted core, printed by `make plots`). MD sets most of it, with 1.572% (tt), 1.711% (slow) and 1.45% (fast) one sigma alone against 0.5947%, 0.6745% and 0.5217% for the NMOS pair (block runs of run M, copies of the devices as schematics). No row holds full scale over mismatch, and the full-scale row above is the circuit without mismatch.
+The random full-scale error is above the 1.5% one-sigma budget of the design review. The model record gives 1.72% (tt), 1.88% (slow) and 1.58% (fast) one sigma over 10,000 dies, with 99.05%, 98.93% and 98.97% of the dies within 5% and the worst at +8.37% (run R, Model records, Full scale over mismatch). The code 7 currents of the 40 linearity samples of run S point the same way, with a spread of 2.11% one sigma about a mean of 353.9 uA (extracted core, printed by `make plots`). MD sets most of it, with 1.572% (tt), 1.711% (slow) and 1.45% (fast) one sigma alone against 0.5947%, 0.6745% and 0.5217% for the NMOS pair (block runs of run M, copies of the devices as schematics). No row holds full scale over mismatch, and the full-scale row above is the circuit without mismatch. MD needs more area, which changes the mirror, the pre-bias share and the drawn core.
 
-The flow rows and the model rows model_charge and model_landing are met in runs F and M but have not yet been part of a whole sign-off run. No testbench runs a clock other than 1 MHz or runs without the reference current.
-
-When a newer whole sign-off run exists, the table of electrical characteristics, the runs table and the PNGs (`make plots`) are refreshed from it.
+No testbench runs a clock other than 1 MHz or runs without the reference current.

@@ -191,6 +191,8 @@ A run spends its time at the clock edges. Each 1 us clock period takes about 190
 
 The first whole `signoff run signoff/hoist_stim.toml` with the extracted core gave no value for any stim row: the three stim runs had not finished within their 20 minute time-out while eight runs shared the machine. That run took 41.5 minutes and 209 CPU-minutes of user time. The time-outs are now 45 minutes for stim, 20 for codes and 30 for balance. The linearity bench steps its codes every 3 us instead of 6 us (on the schematic at the slow corner, INL 0.00056 LSB against 0.00055 LSB and every code current within 1.2 nA), and the planted segment swap, which reruns six codes transients, runs only at a release. The next two whole runs took 19.8 minutes (107 CPU-minutes) and 21.4 minutes (123 CPU-minutes) on 8 cores. A whole `.ci/run` on a clean clone of the committed sources, with an empty HOME and a read-only copy of the shared folder beside it, took 1511 s (25.2 minutes) and 127.8 CPU-minutes of user time on 8 cores (`time bash .ci/run`), and ended with both configurations signed as expected: hoist_core SIGNOFF PASS, hoist_stim SIGNOFF OPEN.
 
+With the model bench (about 17 CPU-minutes over the three corners), the flow bench (about 5 CPU-minutes) and the model fault, which reruns the model bench at every corner, a whole `.ci/run` on a clean clone of commit ae4ad54 took 1683 s (28.0 minutes) and 143.5 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-21), again with an empty HOME and a read-only copy of the shared folder. hoist_core ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN, with only the two terminal charge rows failing. The faults took 278 s of the hoist_stim run.
+
 ## Model
 
 `model/hoist_model.py` is the model and `tools/model_bench.py` its bench. The bench runs under signoff at each corner, so every block run includes the corner's models and the extracted core through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The model's parameters come from these block runs and nothing is typed in:
@@ -208,7 +210,7 @@ The turn-on is then computed as follows. Each line starts from its SETUP value a
 
 The bench compares the model with twelve transistor transients at each corner: codes 1, 4 and 7, pre-bias in use and pre inputs held low, into the bench load and into 5 kOhm alone. Each is a 3.1 us run from the operating point, with the STIM edge at 1.1 us and the shifter inputs driven directly through 100 ohm. Overshoot and terminal charge are measured on both by the same function (`entry_figures`), against the mean of the last 0.5 us.
 
-Results of `make model` (`signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3`), 2026-12-21 00:37 UTC, model against the extracted core:
+Results of `make model` (`signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3`), 2026-12-21 00:22 UTC, model against the extracted core:
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
@@ -274,7 +276,7 @@ The netlist contains no conb_1, but the flow pads it by one site on each side be
 
 ## Model records
 
-`make records` runs `model/records.py` on the parameters that `make model` left under `build/model`, and writes the Model records document with its tables and four plots. Three records come from the model fitted to block runs of the extracted core at each corner (the mirror, output switch and level shifters as schematics): full scale, INL and DNL over 10,000 mismatch draws (seed 1), and the turn-on at codes 1 to 7 with the pre-bias into the bench load. The fourth is a DC block run of the extracted core at each corner's process, which sweeps VDDA from 3.0 to 3.6 V and the temperature from -20 to 85 C at code 7. The run of 2026-12-21 on the parameters of `make model` at 00:37 UTC took 23 s of wall time and 45 s of user CPU time, with two ngspice runs at a time beside the model.
+`make records` runs `model/records.py` on the parameters that `make model` left under `build/model`, and writes the Model records document with its tables and four plots. Three records come from the model fitted to block runs of the extracted core at each corner (the mirror, output switch and level shifters as schematics): full scale, INL and DNL over 10,000 mismatch draws (seed 1), and the turn-on at codes 1 to 7 with the pre-bias into the bench load. The fourth is a DC block run of the extracted core at each corner's process, which sweeps VDDA from 3.0 to 3.6 V and the temperature from -20 to 85 C at code 7. The run of 2026-12-21 on the parameters of `make model` at 00:22 UTC took 23 s of wall time and 45 s of user CPU time, with two ngspice runs at a time beside the model.
 
 | corner | full scale mean | one sigma | within 5 % | within 2 % | worst INL, DNL | charge at code 7 | full scale over VDDA and temperature |
 |---|---|---|---|---|---|---|---|
