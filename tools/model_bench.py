@@ -188,9 +188,22 @@ wrdata output.dat i(viarr)
 """
 
 
-# The transients use Gear integration: with the trapezoidal rule the current through the 0 V
-# probe ahead of the load rings from sample to sample by a few uA, and the model multiplies the
-# held run's ringing by the code.
+def entry_run(data, columns):
+    """Transient through the STIM edge, written to data.
+
+    Gear integration, because with the trapezoidal rule the current through the 0 V probe ahead
+    of the load rings from sample to sample by a few uA, and the model multiplies the held run's
+    ringing by the code."""
+    return f""".options method=gear
+.control
+set num_threads=1
+tran 0.25n {ENTRY + AFTER} 0 2n
+wrdata {data} {' '.join(columns)}
+.endc
+.end
+"""
+
+
 def held_deck(env, code, prebias, load):
     """STIM entry with vbp, vbc and vbcd held at their STIM values: the charge that each line must give.
 
@@ -202,14 +215,7 @@ Vhp vbp 0 dc {stim['vbp']}
 Vhc vbc 0 dc {stim['vbc']}
 Vhd vbcd 0 dc {stim['vbcd']}
 {shifters(controls(vddd, code, prebias, ENTRY))}
-.options method=gear
-.control
-set num_threads=1
-tran 0.25n {ENTRY + AFTER} 0 2n
-wrdata held.dat v(term) i(vterm) i(viarr) i(vhp) i(vhc)
-.endc
-.end
-"""
+{entry_run("held.dat", ["v(term)", "i(vterm)", "i(viarr)", "i(vhp)", "i(vhc)"])}"""
 
 
 def mismatch_deck(env):
@@ -257,14 +263,7 @@ def entry_deck(env, code, prebias, load):
     """Transistor transient of the STIM entry: mirror, core, output switch and shifters."""
     return f"""{preamble(f"model entry, code {code}, pre-bias {'on' if prebias else 'off'}, load {load}", env)}{reference()}{MIRROR}{CORE}{OUTSW}{load_lines(load)}
 {shifters(controls(env['vddd'], code, prebias, ENTRY))}
-.options method=gear
-.control
-set num_threads=1
-tran 0.25n {ENTRY + AFTER} 0 2n
-wrdata entry.dat v(term) i(vterm) i(viarr) v(vbp) v(vbc)
-.endc
-.end
-"""
+{entry_run("entry.dat", ["v(term)", "i(vterm)", "i(viarr)", "v(vbp)", "v(vbc)"])}"""
 
 
 # Running
