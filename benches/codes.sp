@@ -1,4 +1,4 @@
-HOIST-stim codes bench: the stim pulse at codes 1 and 4, 20 us of stimulation, ending in the gap
+HOIST-stim codes bench: the stim pulse at codes 1, 4 and 7, 20 us of stimulation, ending in the gap
 .include spice/hoist_sizes.spice
 .include spice/hoist_ls.spice
 .include spice/hoist_guard.spice

@@ -196,10 +196,10 @@ The model bench and its records were read against the plan once they ran.
        linearity samples of a whole sign-off run give 2.11%. MD, one unit
        finger, carries about 1.6% alone
      - major
-     - none yet. MD needs more area (for example two fingers at 20 uA with a
-       20 uA sink), which changes the mirror, the share and the drawn core
-     - model record (``make records``, Full scale over mismatch), listed in
-       ``signoff/pending`` as random_full_scale
+     - MD as three unit fingers at 30 uA and the NMOS pair at L = 12 um (fourth
+       round)
+     - fullscale bench, row full_scale_spread; model record (``make records``,
+       Full scale over mismatch)
    * - Holding the pre inputs low also removes the vbc cancellation, so the
        cases without the pre-bias lift vbc by about 175 mV at code 7 and the
        largest overshoot into 5 kOhm alone is at code 4 (3.5 to 6.1%), not
@@ -213,3 +213,49 @@ The model bench and its records were read against the plan once they ran.
      - minor
      - the model bench prints the model's vbp landing at every code
      - row model_landing, planted fault vbp_decoupling_mf
+
+Fourth round
+------------
+
+The plan's section on going beyond the specification was read against held-out
+runs of the landed design before it was built. Its findings on the two
+modes (the biphasic phase and the quarter-scale range) belong to parts that are
+not built yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A 20 us pulse at code 7 delivers 3.3 pC less than its settled current
+       times its length at slow (-1.3 pC tt, +0.2 pC fast). iarr's own charge
+       stays on iarr when oen falls with the units, the landing costs charge at
+       every corner, and a perfect landing alone would leave about -2 pC
+     - major
+     - oen falls one clock after the units, on the stop and the timeout path,
+       and the short closes at least one clock after oen opens. MD at 30 uA
+       recovers vbp three times as fast, which cuts the charge that the landing
+       spread costs. The pull-up was measured and already matches the pull-down
+       within 0.12 ns, and an oxide-tracking decoupling left the corners'
+       shares as far apart as the MIM, so neither was built (design notes,
+       Whole-pulse charge)
+     - codes bench at codes 1, 4 and 7, row pulse_charge at every corner;
+       logic bench (oen tail and short timing on both paths)
+   * - Four times MD's area misses the random budget, and the NMOS pair had
+       none. Series strings of unit fingers read 6 to 10 points high, and
+       longer fingers grow the kick and the landing spread with it
+     - major
+     - MD as three unit fingers at 30 uA with a 30 uA sink, so MD's area
+       triples without a new device or a larger kick, and the NMOS pair at
+       L = 12 um. The quiescent current rises to about 53 uA against 60 uA
+     - fullscale bench, row full_scale_spread (40 samples, mean plus and minus
+       three sigma, every corner); full_scale_stretch
+   * - A DC bench of hoist_dac reads zero current, because the guard forces
+       every shifter low when no clock edge arrives
+     - major
+     - the fullscale bench instantiates the mirror, core, output switch and
+       guard and holds the shifter outputs with sources
+     - fullscale bench, which reads about 352 uA at every corner

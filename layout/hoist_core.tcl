@@ -129,24 +129,26 @@ foreach cell {switch_n switch_p pull_up} {
 load hoist_core
 box values 0 0 0 0
 
-# Column table: -1 is a dummy, 7 is MD, 0 to 6 the units. Each unit's five
-# positions sum to zero about MD, and their squares agree within 6%. Thirty-five
-# fingers and MD cannot fill a row that is symmetric about MD, so three inner
-# dummies (-2, -1 and 3, summing to zero) take the spare columns.
-set span 20
+# Column table: -1 is a dummy, 7 is an MD finger, 0 to 6 the units. MD's three fingers
+# take the centre, each unit's five positions sum to zero about it, and their squares
+# agree within 5%. Thirty-five fingers and MD cannot fill a row that is symmetric about
+# MD, so three inner dummies (-6, 2 and 4, summing to zero) take the spare columns.
+set span 21
 set columns [dict create]
 for {set position -$span} {$position <= $span} {incr position} {
     dict set columns $position -1
 }
-dict set columns 0 7
+foreach position {-1 0 1} {
+    dict set columns $position 7
+}
 foreach {unit positions} {
-    0 {-19 -8 5 9 13}
-    1 {-18 -5 -4 12 15}
-    2 {-17 -7 1 6 17}
-    3 {-15 -11 2 8 16}
-    4 {-13 -10 -6 11 18}
-    5 {-16 -12 4 10 14}
-    6 {-14 -9 -3 7 19}
+    0 {-20 -9 5 11 13}
+    1 {-17 -7 -3 7 20}
+    2 {-19 -4 -2 6 19}
+    3 {-16 -14 3 10 17}
+    4 {-15 -10 -5 12 18}
+    5 {-12 -11 -8 15 16}
+    6 {-18 -13 8 9 14}
 } {
     if {[tcl::mathop::+ {*}$positions] != 0} {
         error "unit $unit is off the centre column"

@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
 // Sequencer for one stimulation pulse of the current DAC. A start latches the code and steps
-// through setup, stimulation, gap and short. The electrode short is released (shtn high) one
-// clock before the output switch (oen) closes and is applied again only after the gap, so the
-// two are never on together. A stop ends stimulation, a timeout cuts it off after 1024 clocks
-// and raises tmo, and the short then lasts at least as long as the stimulation did.
+// through setup, stimulation, gap and short, and stimulation ends on a stop or, raising tmo,
+// after 1024 clocks. The output switch (oen) closes with the units and opens one clock after
+// they turn off, so the units' tail and the charge on the DAC's internal node still reach the
+// electrode. The electrode short (shtn low) is released one clock before oen closes, applied
+// again at least one clock after oen opens and then held at least as long as the stimulation.
 
 module hoist_seq (
     input  logic       clk,
@@ -21,6 +22,7 @@ module hoist_seq (
 
     localparam int SETUP_CLOCKS = 17;
     localparam int GAP_CLOCKS = 10;
+    localparam int TIMEOUT_GAP_CLOCKS = 2;
     localparam int SHORT_MIN_CLOCKS = 100;
     localparam int STIM_MAX_CLOCKS = 1024;
 
@@ -85,10 +87,11 @@ module hoist_seq (
                     count_next = '0;
                     short_clocks_next = (count + 11'd1 > 11'(SHORT_MIN_CLOCKS))
                                       ? count + 11'd1 : 11'(SHORT_MIN_CLOCKS);
-                    if (stop) begin
-                        state_next = GAP;
-                    end else begin
-                        state_next = SHORT;
+                    state_next = GAP;
+                    // A timeout takes only the end of the gap, which holds the short open
+                    // for the clock of the oen tail and one clock after it.
+                    if (!stop) begin
+                        count_next = 11'(GAP_CLOCKS - TIMEOUT_GAP_CLOCKS);
                         tmo_next = 1'b1;
                     end
                 end
@@ -136,7 +139,8 @@ module hoist_seq (
             armed <= armed_next;
             on <= (state_next == STIM) ? thermometer(level_next) : 7'd0;
             pre <= (state_next == SETUP) ? level_next : 3'd0;
-            oen <= state_next == STIM;
+            // oen stays high for one clock after STIM
+            oen <= state_next == STIM || state == STIM;
             // shtn rises on the last SETUP clock, one clock ahead of oen
             shtn <= state_next == STIM || state_next == GAP
                  || (state_next == SETUP && count_next == 11'(SETUP_CLOCKS - 1));

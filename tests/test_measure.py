@@ -439,6 +439,49 @@ def test_codes_checks_load_two_to_four_us_after_stop(at, failed):
     assert figures["function_errors"] == failed
 
 
+def whole_pulse_charge(level, n_stim, overshoot=0.06, tau=0.4 * US, ramp=10 * NS):
+    """Charge of stim_case's pulse against level times the STIM length.
+
+    The current starts 5 ns after the entry edge and stops 20 ns after the stop edge, so the
+    pulse runs 15 ns longer than its clocks, plus the overshoot and half of each ramp's excess.
+    """
+    length = n_stim * PERIOD + 15 * NS
+    return level * (overshoot * ramp / 2 + 15 * NS
+                    + overshoot * tau * (1 - math.exp(-(length - ramp) / tau)))
+
+
+@pytest.mark.parametrize("code", [1, 4, 7])
+def test_pulse_charge_counts_to_three_us_after_stop(code):
+    columns, marks = codes_case(code)
+    time, es = columns["time"], marks["es"]
+    level = code * 51 * UA
+    # 2 pC 2 us after stop is counted, 3 pC from 3.2 us is not
+    columns["iterm"] = (columns["iterm"] + rectangle(time, es + 2 * US, es + 2.1 * US, 20 * UA)
+                        + rectangle(time, es + 3.2 * US, es + 3.3 * US, 30 * UA))
+    figures = measure.codes_figures(Waveform(columns))
+    expected = whole_pulse_charge(level, 20) + 2e-12
+    assert figures["pulse_charge_pc"] == pytest.approx(expected * 1e12, abs=0.02)
+    assert figures["pulse_charge_pct"] == pytest.approx(100 * expected / (level * 20 * US), rel=0.01)
+
+
+def test_pulse_charge_short_pulse_reads_negative():
+    columns, marks = codes_case(4)
+    time, es = columns["time"], marks["es"]
+    # the current stops 100 ns before the stop edge instead of 20 ns after it
+    columns["iterm"] = np.where(time > es - 0.1 * US, 0.0, columns["iterm"])
+    figures = measure.codes_figures(Waveform(columns))
+    expected = whole_pulse_charge(204 * UA, 20) - 204 * UA * 125 * NS
+    assert expected < 0
+    # the cut falls between samples, which blurs it by about a nanosecond
+    assert figures["pulse_charge_pc"] == pytest.approx(expected * 1e12, abs=0.5)
+
+
+def test_pulse_charge_needs_three_us_after_stop():
+    columns, _ = codes_case(end_after_stop=2.5 * US)
+    with pytest.raises(MeasureError, match="does not cover the whole pulse window"):
+        measure.codes_figures(Waveform(columns))
+
+
 def test_codes_needs_four_us_after_stop():
     columns, _ = codes_case(end_after_stop=3.5 * US)
     with pytest.raises(MeasureError, match="does not cover the off after stop window"):

@@ -89,17 +89,17 @@ def test_centred_share_is_the_middle_of_the_extremes():
 def test_pre_bias_share_keeps_its_length_and_scales_width():
     sizes = {"md_w": 20.0, "mdc_w": 10.0, "m1_l": 2.0, "m2_l": 1.0}
     share = size.pre_bias_share(sizes, 0.02)
-    # 2% of 20 um at twice the length is 0.8 um at 4 um, W/L 2% of MD's
-    assert share["share_w"] == pytest.approx(0.8)
+    # 2% of MD's three 20 um fingers at twice the length is 2.4 um at 4 um, W/L 2% of MD's
+    assert share["share_w"] == pytest.approx(2.4)
     assert share["share_l"] == pytest.approx(4.0)
-    assert (share["share_w"] / share["share_l"]) / (20.0 / 2.0) == pytest.approx(0.02)
+    assert (share["share_w"] / share["share_l"]) / (size.MD_FINGERS * 20.0 / 2.0) == pytest.approx(0.02)
     assert share["share_c_w"] == pytest.approx(0.42)
     assert share["share_c_l"] == pytest.approx(1.0)
     # twice the share is twice the width, not twice the length
-    assert size.pre_bias_share(sizes, 0.04)["share_w"] == pytest.approx(1.6)
+    assert size.pre_bias_share(sizes, 0.04)["share_w"] == pytest.approx(4.8)
 
 
 def test_pre_bias_share_below_the_minimum_width_fails():
     sizes = {"md_w": 20.0, "mdc_w": 10.0, "m1_l": 2.0, "m2_l": 1.0}
     with pytest.raises(SystemExit, match="minimum"):
-        size.pre_bias_share(sizes, 0.005)
+        size.pre_bias_share(sizes, 0.003)

@@ -255,6 +255,7 @@ STIM_COLUMNS = ("time", "iload", "iterm", "iref", "clk", "start", "stop", "vddd"
 CODES_COLUMNS = tuple(name for name in STIM_COLUMNS if name != "shortgate")
 
 TERMINAL_CHARGE_TIME = 5 * MICRO
+PULSE_TAIL = 3 * MICRO
 LANDING_START = 20e-9
 LANDING_END = 2 * MICRO
 CODES_OFF_START = 2 * MICRO
@@ -361,9 +362,15 @@ def terminal_figures(wave, pulse, i_set):
 
     charge_time, charge = window(time, iterm - i_set, e17, e17 + TERMINAL_CHARGE_TIME, "terminal charge")
     _, stim_terminal = window(time, iterm, e17, es, "stimulation")
+
+    # Whole pulse: what the electrode gets against the settled current times the STIM length
+    pulse_time, pulse_current = window(time, iterm, e17, es + PULSE_TAIL, "whole pulse")
+    delivered = integral(pulse_time, pulse_current)
     figures = {
         "terminal_excess_pc": integral(charge_time, charge) / PICO,
         "terminal_peak_pct": 100 * (np.max(stim_terminal) - i_set) / i_set,
+        "pulse_charge_pc": (delivered - i_set * (es - e17)) / PICO,
+        "pulse_charge_pct": 100 * (delivered / (i_set * (es - e17)) - 1),
     }
 
     # Largest deviation from the settled bias, with its sign
@@ -386,6 +393,7 @@ def with_checks(figures, checks):
 BALANCE_COLUMNS = ("time", "iterm", "clk", "start", "stop", "vddd")
 ELECTRODE_RC = 5e3 * 100e-9
 GAP_SETTLE = 1 * MICRO
+OEN_TAIL_CLOCKS = 1
 
 
 def balance_figures(wave):
@@ -394,14 +402,16 @@ def balance_figures(wave):
     All of the terminal current flows through the capacitor and the run starts with every supply
     at 0 V, so its charge is the integral of that current from the first sample. An ideal short
     leaves exp(-T/RC) of the pulse charge, because the electrode discharges through the 5 kOhm,
-    with T the length of SHORT between its clock edges. The pulse charge takes in the first
-    microsecond after stop, which holds the turn-off.
+    with T the length of SHORT between its clock edges. The output switch opens one clock after
+    stop, so the pulse charge runs to a microsecond after that edge and takes in the turn-off, and
+    the gap is read from there.
     """
     wave.require(BALANCE_COLUMNS)
     time, iterm = wave.time, wave["iterm"]
     pulse = PulseTiming(wave)
+    released = pulse.edge(pulse.stop_index + OEN_TAIL_CLOCKS) + GAP_SETTLE
 
-    stim_time, stim_current = window(time, iterm, pulse.e17, pulse.es + GAP_SETTLE, "stimulation")
+    stim_time, stim_current = window(time, iterm, pulse.e17, released, "stimulation")
     stim_charge = integral(stim_time, stim_current)
     if stim_charge <= 0:
         raise MeasureError(f"no stimulation charge ({stim_charge:.6g} C)")
@@ -411,7 +421,7 @@ def balance_figures(wave):
     short_length = pulse.short_end - pulse.short_start
     residual_pct = 100 * residual / stim_charge
     ideal_pct = 100 * np.exp(-short_length / ELECTRODE_RC)
-    _, gap_current = window(time, iterm, pulse.es + GAP_SETTLE, pulse.short_start - 0.1 * MICRO, "gap")
+    _, gap_current = window(time, iterm, released, pulse.short_start - 0.1 * MICRO, "gap")
     return {
         "stim_charge_nc": stim_charge / 1e-9,
         "short_us": short_length / MICRO,

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import hoist_measure  # noqa: E402
 import hoist_model  # noqa: E402
+from size import MD_FINGERS  # noqa: E402
 
 REFERENCE = 10e-6
 SHORT_OPEN = 0.1e-6          # the short opens a clock before the stimulation edge
@@ -230,15 +231,18 @@ def mismatch_deck(env):
             lines.append(f"Xu2_{node} du{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
                          "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
         lines.append(f"Vu{copy} out du{copy} 0")
-        lines.append(f"Xd1_{copy} xd{copy} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
-                     "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
-        lines.append(f"Xd2_{copy} dd{copy} bc xd{copy} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
-                     "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
+        for finger in range(MD_FINGERS):
+            node = f"d{copy}_{finger}"
+            lines.append(f"Xd1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
+                         "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
+            lines.append(f"Xd2_{node} dd{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
+                         "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
         lines.append(f"Vd{copy} bpd dd{copy} 0")
         lines.append(f"Ir{copy} vdda r{copy} {REFERENCE}")
         for finger in range(10):
             lines.append(f"Xna{copy}_{finger} r{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
                          "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
+        for finger in range(10 * MD_FINGERS):
             lines.append(f"Xnb{copy}_{finger} s{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
                          "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
         lines.append(f"Vs{copy} bpd s{copy} 0")

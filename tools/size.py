@@ -24,6 +24,8 @@ MIRROR_OVERDRIVE = 0.25      # NMOS input pair, long for matching
 M1_MARGIN = 0.10             # M1 source-drain above its saturation voltage
 REPLICA_WIDTH_FACTOR = 2.0   # M1 copy in the vbc branch, wide so it sits in triode
 M2_BODY_EFFECT = 0.08        # threshold rise of the unit M2, whose source sits below VDDA
+MD_FINGERS = 3               # MD at three times the reference, for its share of the random budget
+MIRROR_LENGTH = 12.0         # NMOS pair, for its share of the random budget and the sinks' VDS
 
 
 # vbp and vbc decoupling as three 30 um MIM squares each (5.4 pF). vbc kick cancellation is one
@@ -61,7 +63,7 @@ def simulate(folder, name, text, figures):
 # process, temperature, VDDA and VDD of the corners that the share is centred over
 CORNERS = {"tt": ("tt", 27, 3.3, 1.8), "ss": ("ss", -20, 3.0, 1.62), "ff": ("ff", 85, 3.6, 1.98)}
 SHARE_TRIALS = (0.010, 0.018)
-SHARE_STRETCH = 2.0          # share at twice MD's length, so a share of 1% of MD is still 0.43 um wide
+SHARE_STRETCH = 2.0          # share at twice MD's length, so a share of 1% of MD is 1.28 um wide
 MIN_WIDTH = 0.42
 SHARE_STEPS = 2
 ENTRY = 1.0e-6
@@ -69,7 +71,8 @@ ENTRY = 1.0e-6
 # Wire loads of the drawn core, rounded from its capacitance extraction under signoff. Each unit
 # column's node X couples to vbp and to iarr, and X falls by M1's source-drain voltage at switch-on,
 # so those two are kept as coupling capacitors, the rest go to VDDA.
-UNIT_COLUMNS = [f"xcore.xarray.x{unit}{finger}" for unit in range(7) for finger in "abcde"] + ["xcore.xd"]
+UNIT_COLUMNS = [f"xcore.xarray.x{unit}{finger}" for unit in range(7) for finger in "abcde"]
+UNIT_COLUMNS += [f"xcore.xd{finger}" for finger in "abc"]
 CORE_WIRES = [("vbp", "vdda", 158e-15), ("iarr", "vdda", 67e-15), ("vbc", "vdda", 41e-15), ("vbcd", "vdda", 22e-15)]
 CORE_WIRES += [(column, "vbp", 55e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
 CORE_WIRES += [(column, "iarr", 86e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
@@ -164,7 +167,7 @@ def landings(sizes, fractions, folder, jobs=6):
 def pre_bias_share(sizes, fraction):
     """One unit share of the MD branch, at a fixed multiple of MD's length so that its width stays
     above the minimum and the landing moves smoothly with the share."""
-    width = round(sizes["md_w"] * fraction * SHARE_STRETCH, 2)
+    width = round(MD_FINGERS * sizes["md_w"] * fraction * SHARE_STRETCH, 2)
     if width < MIN_WIDTH:
         raise SystemExit(f"size: a share of {fraction:.4f} is {width} um wide, under the {MIN_WIDTH} um minimum")
     return {
@@ -215,7 +218,7 @@ def pick(tables, corner="tt"):
     sizes["m2_l"] = M2_LENGTH
     sizes["m2_w"] = snap(UNIT_CURRENT / density(pfet, M2_LENGTH, CASCODE_OVERDRIVE))
 
-    # MD branch at a fifth of a unit
+    # MD finger at a fifth of a unit, MD_FINGERS of them
     ratio = REFERENCE / UNIT_CURRENT
     sizes["md_w"] = snap(sizes["m1_w"] * ratio)
     sizes["mdc_w"] = snap(sizes["m2_w"] * ratio)
@@ -230,10 +233,10 @@ def pick(tables, corner="tt"):
     sizes["mb2_w"] = snap(sizes["mdc_w"] / crowding)
 
     # NMOS input pair
-    # L = 8 um keeps the sinks' VDS (up to 1.4 V above the diode's) within 1% of full scale
-    sizes["mn_l"] = 8.0
+    # a long L keeps the sinks' VDS (up to 1.4 V above the diode's) within 1% of full scale
+    sizes["mn_l"] = MIRROR_LENGTH
     # ten fingers carry the reference, so the 1 uA guard bias is one finger of the same width
-    sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, 8.0, MIRROR_OVERDRIVE))
+    sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, MIRROR_LENGTH, MIRROR_OVERDRIVE))
 
     # fixed choices: decoupling, switches
     sizes.update(FIXED)

@@ -37,6 +37,7 @@ module hoist_seq_tb;
     integer m_phase = P_IDLE;
     integer m_clocks = 0;
     integer m_stim_clocks = 0;
+    integer m_gap_clocks = 10;
     integer m_level = 0;
     bit     m_armed = 1'b0;
     bit     m_tmo = 1'b0;
@@ -50,6 +51,7 @@ module hoist_seq_tb;
             m_phase = P_IDLE;
             m_clocks = 0;
             m_stim_clocks = 0;
+            m_gap_clocks = 10;
             m_level = 0;
             m_armed = 1'b0;
             m_tmo = 1'b0;
@@ -82,17 +84,20 @@ module hoist_seq_tb;
                 P_STIM: begin
                     if (stop === 1'b1) begin
                         m_phase = P_GAP;
+                        m_gap_clocks = 10;
                         m_stim_clocks = m_clocks;
                         m_clocks = 0;
                     end else if (m_clocks == 1024) begin
-                        m_phase = P_SHORT;
+                        // The timeout gap covers the oen tail and one clock after it
+                        m_phase = P_GAP;
+                        m_gap_clocks = 2;
                         m_stim_clocks = 1024;
                         m_clocks = 0;
                         m_tmo = 1'b1;
                     end
                 end
                 P_GAP: begin
-                    if (m_clocks == 10) begin
+                    if (m_clocks == m_gap_clocks) begin
                         m_phase = P_SHORT;
                         m_clocks = 0;
                     end
@@ -110,7 +115,7 @@ module hoist_seq_tb;
         end
     end
 
-    function automatic logic [14:0] model_outputs();
+    function automatic logic [12:0] model_outputs();
         logic [6:0] m_on;
         logic [2:0] m_pre;
         logic       m_oen, m_shtn;
@@ -128,7 +133,10 @@ module hoist_seq_tb;
                 m_oen = 1'b1;
                 m_shtn = 1'b1;
             end
-            P_GAP: m_shtn = 1'b1;
+            P_GAP: begin
+                m_oen = (m_clocks == 0);
+                m_shtn = 1'b1;
+            end
             default: ;
         endcase
         return {m_on, m_pre, m_oen, m_shtn, m_tmo};
@@ -136,7 +144,7 @@ module hoist_seq_tb;
 
     // Comparison
     task automatic compare(input string where);
-        logic [14:0] expected, actual;
+        logic [12:0] expected, actual;
         expected = model_outputs();
         actual = {on, pre, oen, shtn, tmo};
         checks = checks + 1;
@@ -145,11 +153,42 @@ module hoist_seq_tb;
             if (failures <= 20)
                 $display("MISMATCH %s cycle %0d phase %0d clocks %0d: on=%b pre=%b oen=%b shtn=%b tmo=%b, expected on=%b pre=%b oen=%b shtn=%b tmo=%b",
                          where, cycle, m_phase, m_clocks, on, pre, oen, shtn, tmo,
-                         expected[14:8], expected[7:5], expected[4], expected[3], expected[2]);
+                         expected[12:6], expected[5:3], expected[2], expected[1], expected[0]);
         end
     endtask
 
     always @(negedge clk) compare("clock");
+
+    // Output switch against the short, independent of the model
+    // The short is on while shtn is low. The two must never be on together, and neither may
+    // turn on on the edge where the other turns off. A reset drops both at once, so the
+    // sample after a reset is not checked for edges.
+    logic last_oen = 1'b0;
+    logic last_shtn = 1'b0;
+    bit   reset_since_sample = 1'b1;
+
+    always @(negedge rst_n) reset_since_sample = 1'b1;
+
+    always @(negedge clk) begin
+        checks = checks + 1;
+        if (oen !== 1'b0 && shtn !== 1'b1) begin
+            failures = failures + 1;
+            if (failures <= 20)
+                $display("OVERLAP at cycle %0d: oen=%b shtn=%b", cycle, oen, shtn);
+        end
+        if (!reset_since_sample) begin
+            checks = checks + 1;
+            if ((last_oen && !oen && last_shtn && !shtn) || (!last_oen && oen && !last_shtn && shtn)) begin
+                failures = failures + 1;
+                if (failures <= 20)
+                    $display("SAME EDGE at cycle %0d: oen %b to %b, shtn %b to %b",
+                             cycle, last_oen, oen, last_shtn, shtn);
+            end
+        end
+        last_oen = oen;
+        last_shtn = shtn;
+        reset_since_sample = !rst_n;
+    end
 
     // Directed timing checks, independent of the model
     task automatic expect_bit(input logic value, input logic wanted, input string what);
@@ -232,11 +271,14 @@ module hoist_seq_tb;
         step(stim_clocks - 1);
         drive(1'b0, 1'b1);
         step(1);
-        // Es has passed: GAP
-        expect_bit(oen, 1'b0, "oen after Es");
+        // Es has passed: GAP with the oen tail
+        expect_bit(oen, 1'b1, "oen after Es");
         expect_bit(on === 7'd0, 1'b1, "on after Es");
         expect_bit(shtn, 1'b1, "shtn after Es");
-        step(9);
+        step(1);
+        expect_bit(oen, 1'b0, "oen after Es+1");
+        expect_bit(shtn, 1'b1, "shtn after Es+1");
+        step(8);
         expect_bit(shtn, 1'b1, "shtn after Es+9");
         step(1);
         expect_bit(shtn, 1'b0, "shtn after Es+10");
@@ -245,6 +287,35 @@ module hoist_seq_tb;
         expect_bit(m_phase == P_SHORT, 1'b1, "model in SHORT before its end");
         step(1);
         expect_bit(m_phase == P_IDLE, 1'b1, "model in IDLE after SHORT");
+        step(2);
+    endtask
+
+    // SHORT length probed with a start
+    // SHORT and IDLE drive the same outputs, so a start is raised on the last SHORT clock. It
+    // must be ignored there and, held high, is not taken in IDLE either. A SHORT that ends
+    // early lets the start in.
+    task automatic short_probe(input integer stim_clocks);
+        integer gap_clocks;
+        code = 3'd3;
+        drive(1'b1, 1'b0);
+        step(1);
+        drive(1'b0, 1'b0);
+        step(16 + stim_clocks);
+        if (stim_clocks < 1024) begin
+            drive(1'b0, 1'b1);
+            gap_clocks = 10;
+        end else begin
+            gap_clocks = 2;
+        end
+        step(1);
+        drive(1'b0, 1'b0);
+        step(gap_clocks + short_length(stim_clocks) - 1);
+        expect_bit(shtn, 1'b0, "shtn on the last SHORT clock");
+        drive(1'b1, 1'b0);
+        step(3);
+        expect_bit(pre === 3'd0 && oen === 1'b0, 1'b1, "start on the last SHORT clock is ignored");
+        expect_bit(m_phase == P_IDLE, 1'b1, "model in IDLE after the probed SHORT");
+        drive(1'b0, 1'b0);
         step(2);
     endtask
 
@@ -297,6 +368,9 @@ module hoist_seq_tb;
             timed_pulse(3'd5, stim_len);
         timed_pulse(3'd7, 1);
         timed_pulse(3'd1, 400);
+        short_probe(100);
+        short_probe(250);
+        short_probe(1024);
 
         // Stop in SETUP at several points, including the last SETUP clock
         for (int offset = 0; offset < 17; offset++) begin
@@ -366,9 +440,21 @@ module hoist_seq_tb;
         expect_bit(oen, 1'b1, "oen before timeout");
         expect_bit(tmo, 1'b0, "tmo before timeout");
         step(1);
-        expect_bit(oen, 1'b0, "oen after timeout");
-        expect_bit(shtn, 1'b0, "short right after timeout");
+        // Et has passed: oen tail, then one clock before the short
+        expect_bit(oen, 1'b1, "oen after Et");
+        expect_bit(on === 7'd0, 1'b1, "on after Et");
+        expect_bit(shtn, 1'b1, "shtn after Et");
         expect_bit(tmo, 1'b1, "tmo after timeout");
+        step(1);
+        expect_bit(oen, 1'b0, "oen after Et+1");
+        expect_bit(shtn, 1'b1, "shtn after Et+1");
+        step(1);
+        expect_bit(shtn, 1'b0, "shtn after Et+2");
+        step(1023);
+        expect_bit(shtn, 1'b0, "shtn after Et+1025");
+        expect_bit(m_phase == P_SHORT, 1'b1, "model in SHORT before its end after a timeout");
+        step(1);
+        expect_bit(m_phase == P_IDLE, 1'b1, "model in IDLE after the timeout SHORT");
         wait_idle();
         step(50);
         expect_bit(tmo, 1'b1, "tmo held in IDLE");
@@ -391,6 +477,11 @@ module hoist_seq_tb;
         drive(1'b0, 1'b0);
         expect_bit(tmo, 1'b0, "stop beats the timeout");
         expect_bit(shtn, 1'b1, "GAP after a stop at 1024");
+        expect_bit(oen, 1'b1, "oen tail after a stop at 1024");
+        step(9);
+        expect_bit(shtn, 1'b1, "full GAP after a stop at 1024");
+        step(1);
+        expect_bit(shtn, 1'b0, "SHORT after the full GAP");
         wait_idle();
         step(2);
 

@@ -22,8 +22,8 @@ hoist_array and hoist_prebias, with the diode branch MD that sets vbp, form hois
 
 | block | contents |
 |---|---|
-| hoist_mirror | NMOS input diode and 10 uA sinks at L = 8 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc |
-| hoist_core | MD (one unit finger with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 142.6 um by 63.7 um |
+| hoist_mirror | NMOS input diode, the 30 uA MD sink and the 10 uA sinks in 1 uA fingers at L = 12 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc |
+| hoist_core | MD (three unit fingers at 30 uA, each with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 149.4 um by 66.3 um |
 | hoist_array | seven units of five M1 and M2 finger pairs, each M2 gate taken to vbc by a transmission gate or pulled to VDDA |
 | hoist_prebias | replica shares of the MD branch in segments of one, two and four unit shares, joined to vbp in setup |
 | hoist_outsw | output transmission gate from iarr to iout, NMOS short from iout to ground, iarr clamp |
@@ -59,7 +59,7 @@ hoist_seq (VDD and ground of sky130_fd_sc_hd):
 | code[2:0] | input | VDD | number of units, sampled on the start edge |
 | on[6:0] | output | VDD | thermometer of the code during STIM |
 | pre[2:0] | output | VDD | the code during SETUP |
-| oen | output | VDD | high during STIM |
+| oen | output | VDD | high during STIM and for one clock after it |
 | shtn | output | VDD | high from the last SETUP clock to the end of GAP |
 | tmo | output | VDD | set when the 1024-clock timeout ended STIM, held until the next start is taken |
 
@@ -92,17 +92,17 @@ state     IDLE  | SETUP, 17                   | STIM, N         | GAP, 10     | 
 pre[2:0]  ______/ code                        \___________________________________________________________
                                                _________________
 on[6:0]   ____________________________________/ therm(code)     \_________________________________________
-                                               _________________
-oen       ____________________________________/                 \_________________________________________
+                                               ___________________
+oen       ____________________________________/                   \_______________________________________
                                          _____________________________________
 shtn      ______________________________/                                     \___________________________
                                                _________________
 iout      ____________________________________/ code x 50 uA    \_________________________________________
 ```
 
-SETUP lasts 17 clocks with pre at the code. shtn rises on the last SETUP clock (E16), so the short is open one clock before the output switch closes, and the two are never on together. STIM lasts N clocks, until the edge Es that sees stop. GAP lasts 10 clocks with the short still open, and SHORT lasts S clocks, the longer of 100 and N. The short stays closed in IDLE as well. The unit current follows the clock edge by about 4.5 ns (schematic, see the design notes).
+SETUP lasts 17 clocks with pre at the code. shtn rises on the last SETUP clock (E16), so the short is open one clock before the output switch closes, and the two are never on together. STIM lasts N clocks, until the edge Es that sees stop. The units turn off at Es, and oen stays high until Es+1, so the units' turn-off tail and the charge left on iarr still reach the electrode instead of the clamp. No unit is on by then, so no current flows in the rest of GAP. GAP lasts 10 clocks with the short still open, and SHORT lasts S clocks, the longer of 100 and N. The short stays closed in IDLE as well. The unit current follows the clock edge by about 4.5 ns at both ends of STIM (schematic, see the design notes).
 
-If no stop arrives, the timeout ends STIM at E17 + 1024. The sequencer then skips GAP and goes straight to SHORT for 1024 clocks, with oen and shtn falling on the same edge, and raises tmo until the next start is taken. A stop during SETUP goes to SHORT for 100 clocks without stimulating.
+If no stop arrives, the timeout ends STIM at E17 + 1024. The units turn off on that edge and oen one clock later, then the short closes one clock after oen opens (a gap of two clocks), SHORT lasts 1024 clocks, and tmo stays high until the next start is taken. A stop during SETUP goes to SHORT for 100 clocks without stimulating.
 
 As an example, the stim testbench runs a 1 MHz clock with the start taken at 5.5 us. STIM starts at 22.5 us, stop is seen at 122.5 us (N = 100), SHORT runs from 132.5 us to 232.5 us.
 
@@ -191,7 +191,7 @@ The PNGs under `doc/datasheet` are written by `make plots` (`tools/plot_datashee
 
 Every shifter output is low when force is high, and low is the safe state of every control: units off, pre-bias segments out, output switch open and short closed. That is why the short is shifted as shtn. hoist_guard holds force high at power-up and drives it high again 3 to 8 us after the last clock edge, so a stopped clock, a lost VDD or a shifter latched in a random state never leaves current flowing. The clock's own shifter is never forced, so the guard always sees the clock. The figures are in the guard rows above. With the clock stopped in STIM, the load current from 1 us after the trip is at most 4.10e-5 uA, and with VDD lost at most 1.76e-7 uA.
 
-The sequencer ends STIM on its own after 1024 clocks without a stop. It then goes straight to SHORT, for as many clocks as STIM lasted, and sets tmo until the next start. The timeout needs the clock, which is why the guard is there.
+The sequencer ends STIM on its own after 1024 clocks without a stop. It then opens the output switch one clock later and closes the short one clock after that, holds the short for as many clocks as STIM lasted, and sets tmo until the next start. The timeout needs the clock, which is why the guard is there.
 
 The short closes iout to ground whenever shtn_h is low, which is in IDLE, in SHORT and whenever force is high. iarr is clamped to ground while the short is closed and released with it, one clock before STIM, so the output switch never closes onto a charged node.
 

@@ -32,7 +32,7 @@ Fix: M1 at L = 2 um and M2 at L = 1 um. An operating-point sweep at tt then gave
 
 ## Random full-scale error
 
-The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma, against the 1.5% random budget. MD and the NMOS pair set it. M1 at L = 2 um quadruples MD's area, and the NMOS pair went to L = 8 um. The 40 samples of the linearity bench at the slow corner in the sign-off run of the first cut (schematic) gave the code 7 current a spread of 1.49% one sigma (mean 351.3 uA), just inside the budget. With the extracted core, the 40 samples of the whole `signoff run signoff/hoist_stim.toml` of 2026-12-20 22:23 UTC give 2.11% (mean 353.9 uA, printed by `make plots`), and the model record gives 1.58 to 1.88% one sigma over 10,000 dies at the three corners (Model records). The budget is not met. MD, a single unit finger, sets most of it (about 1.6% one sigma alone in the model bench's mismatch run), so MD needs more area, for example two fingers at 20 uA with a 20 uA sink, which moves the share, the mirror and the drawn core. This is left for the next change of the core and is listed in `signoff/pending`.
+The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hoist_stim.toml linearity --corner tt`) gave INL at most 0.044 LSB and DNL at most 0.037 LSB, but full scale spread with 3.7% one sigma. MD and the NMOS pair set it. M1 at L = 2 um quadrupled MD's area and the NMOS pair went to L = 8 um, which left 1.49% one sigma in the 40 linearity samples of the first cut at the slow corner (schematic). With the extracted core the 40 samples of a whole sign-off run gave 2.11%, and the model record 1.58 to 1.88% over 10,000 dies, so about one die in a hundred missed 5%. MD, a single unit finger, carried about 1.6% of it alone. The section Full scale over mismatch below gives the fix.
 
 ## Co-simulation traps
 
@@ -110,6 +110,8 @@ A plate that falls from VDDA to a quiet copy of vbc would track the gates' charg
 
 The corners want different shares, now 1.88% of MD at tt, 1.65% at ss and 2.21% at ff (`make size`, header of `spice/hoist_sizes.spice`). With the vbc step held near the same value at every corner (one capacitor size per corner, in the same transient) they still differed as much, so the spread comes from the kick against the lift and not from the vbc remedy. The share in the middle, 1.94% of MD, lands vbp at +0.81 mV (tt), +3.13 mV (slow) and -4.46 mV (fast) in the stim bench on the extracted core (last `signoff run signoff/hoist_stim.toml`), and within 2.6 mV at codes 1 and 4. The transient and the extracted core still differ by up to 1.8 mV at the fast corner. With the segments swapped (one share switched by bit 2, four by bit 0), the codes bench read -12.1 to +10.3 mV at every corner and both codes in a whole sign-off run, and the planted fault prebias_segments_swapped keeps that case. It reruns six codes transients, so it runs only at a release (`release = true`).
 
+With MD at three fingers and 30 uA (Full scale over mismatch) the corners want 2.54% (tt), 2.18% (ss) and 3.13% (ff) of MD's three fingers, and the centred share is 2.66%, which the transient lands at +0.5 mV (tt), +2.0 mV (ss) and -2.5 mV (ff).
+
 ### Terminal charge, not met
 
 The terminal charge over the first 5 us of STIM against the settled current is held to 2 pC by the row terminal_charge. It is not met at tt and at the slow corner. Three attempts are recorded.
@@ -118,35 +120,77 @@ The terminal charge over the first 5 us of STIM against the settled current is h
 2. Wider gate switches (PMOS 6 and 12 um, NMOS 6 um) and shifter output stages three times as wide, in the transient at tt and ss: the charge moved by 0.15 pC at most.
 3. The vbc capacitors on each unit's on_hb, and 10% larger, in the transient: -2.04 pC (tt), -3.11 pC (ss), -0.76 pC (ff), against -2.49, -3.63 and -1.14 pC for the kept design in the same transient, with the vbc step at the fast corner growing to -46 mV. On the extracted core the capacitors were then sized for its gate lines (4.8 um squares) and the share for its wire loads. The last sign-off run gives -3.14 pC (tt), -4.65 pC (slow) and -1.45 pC (fast) at code 7, and -2.23 pC at slow, code 4, the one codes case that misses.
 
-The charge is spent as follows at tt (the stim bench's terminal current in windows after the STIM edge, attempt 1 on the schematic): -1.56 pC in the first 5 ns, -0.70 pC from 5 to 100 ns and -0.40 pC from 100 to 500 ns, and nothing measurable after 1 us. The first 5 ns are the delay from the clock edge to the unit current: 0.9 ns to the sequencer's output bridge, 0.8 ns through it and the hd buffer, 0.3 ns in the shifter and about 2.5 ns for the M2 gates to fall onto vbc, so about 4.5 ns of 350 uA. From 5 to 500 ns the DAC's own output node charges to 1.77 V with the load, about 0.9 pC, and at the slow corner the vbp landing adds about 0.36 pC per mV. The plan gave the rest of the turn-on 1 pC beside the output node, but the delay alone is 1.6 pC. Landing vbp 2.2 mV low at the slow corner would bring it to -2 pC, but with the spread of the share over the corners the fast corner would then land near -7 mV, past the 5 mV row, so the share stays in the middle. The row and its codes twin stay in `signoff/pending` with their best figures.
+The charge is spent as follows at tt (the stim bench's terminal current in windows after the STIM edge, attempt 1 on the schematic): -1.56 pC in the first 5 ns, -0.70 pC from 5 to 100 ns and -0.40 pC from 100 to 500 ns, and nothing measurable after 1 us. The first 5 ns are the delay from the clock edge to the unit current: 0.9 ns to the sequencer's output bridge, 0.8 ns through it and the hd buffer, 0.3 ns in the shifter and about 2.5 ns for the M2 gates to fall onto vbc, so about 4.5 ns of 350 uA. From 5 to 500 ns the DAC's own output node charges to 1.77 V with the load, about 0.9 pC, and at the slow corner the vbp landing adds about 0.36 pC per mV. The plan gave the rest of the turn-on 1 pC beside the output node, but the delay alone is 1.6 pC. Landing vbp 2.2 mV low at the slow corner would bring it to -2 pC, but with the spread of the share over the corners the fast corner would then land near -7 mV, past the 5 mV row, so the share stays in the middle. The row and its codes twin stay in `signoff/pending` with their best figures. Once the whole-pulse row came in (Whole-pulse charge below), terminal_charge was marked out of reach with these three attempts, since the delay from the clock edge that it counts is returned at the end of STIM. With MD at 30 uA the codes twin is met (worst -1.85 pC at slow, code 4, codes bench on the extracted core), so it left `signoff/pending` and carries no such mark.
+
+## Full scale over mismatch
+
+The row full_scale_spread holds the mean plus and minus three sigma of code 7's current, against 35 times the reference, within 5% over 40 mismatch samples at every corner. The bench `benches/fullscale.sp` is an operating point of the mirror, core, output switch and guard with the shifter outputs held by sources, because the whole DAC reads zero without clock edges (the guard forces every shifter low). One sample takes about 1.3 s of CPU. The plan's budget is 1.1% one sigma, of which MD may take 0.8% and the NMOS pair 0.6%. Three ways of giving MD more area were tried. Each keeps the unit finger as the only PMOS device, because the kit bins its model by width and length and any other device would set full scale off by several percent.
+
+1. MD as series strings of unit fingers, which keeps one finger's W/L at four or nine times its area. The full-scale bench (schematic, no mismatch) read +7.14%, +6.12% and +8.41% (tt, slow, fast) for two strings of two, and +9.45%, +8.17% and +11.05% for three strings of three, against +0.82%, +0.30% and +1.12% for the single finger. The lower fingers of a string sit in triode at a small source-drain voltage and lose the drain-induced threshold shift of a saturated finger, so the string needs more gate drive than the unit finger it stands for, and every unit then carries more. The offset is 6 to 10 points and moves by 1.5 points over the corners. Dropped.
+2. Every M1 finger at twice the length (L = 4 um, W = 26.8 um, each unit ten fingers and MD two, five times MD's area). The kick on vbp grows with the gate area, and `make size` wanted shares of 5.76% (ss), 6.73% (tt) and 7.66% (ff) of MD. With the centred share the switch-on transient landed vbp at -2.4 mV (tt), +1.3 mV (ss) and -7.2 mV (ff), past the 5 mV landing row. A charge left on vbp costs the output 35 times as much (the units' transconductance over MD's), so the spread of the landing also grows the whole-pulse charge about fivefold. This core was drawn and passed its own sign-off (402.8 um by 67.1 um). Its two MD fingers had to sit at plus and minus half a pitch, since no exact split of the 35 unit pairs exists with MD at plus and minus one around a dummy, and a VDDA shield had to go between g6 and vbcd, which coupled 29 fF over the 400 um row. Dropped with the finger.
+3. MD as three unit fingers at 30 uA, each with its own cascode finger, and a 30 uA sink of thirty NMOS fingers. The unit finger and its kick stay as they were, MD's area is three times the old one, and MD's transconductance triples, so vbp recovers from the kick three times as fast. The NMOS pair went from L = 8 um to L = 12 um. This is the design kept.
+
+With MD at 30 uA the quiescent current rises by 20 uA to about 53.4 uA at tt (codes bench, extracted core), inside the specification's 60 uA but past the plan's 40 uA budget. MD's own share is about 1.0% one sigma at the slow corner (1.71% divided by the square root of three), over the plan's 0.8% split, and the total stays near the 1.1% budget because the pair fell to about 0.4%. A block run of 60 copies at ss, -20 C gave the pair 0.62% one sigma at L = 8 um with the old ten-finger sink and 0.42% at L = 12 um with thirty fingers.
+
+The 40 mismatch samples of the full-scale bench on the extracted core (`signoff sim signoff/hoist_stim.toml fullscale --samples 40 --corner CORNER`, 2026-12-21) gave:
+
+| corner | one sigma | mean minus three sigma | mean plus three sigma | limit |
+|---|---|---|---|---|
+| tt | 1.02% | -2.50% | +3.61% | within 5% |
+| slow | 1.11% | -3.24% | +3.43% | within 5% |
+| fast | 0.94% | -2.06% | +3.59% | within 5% |
+
+The systematic error went down as well, to +0.54% (tt), +0.27% (slow) and +0.79% (fast) at code 7 in the codes bench (extracted core), because the longer NMOS sinks follow the diode's VDS more closely.
+
+### Why the corners want different shares
+
+The share that lands vbp depends on temperature, not on the capacitor corner. The switch-on transient of `make size`, run with the L = 4 um fingers at corners taken apart (two trial shares each, `tools/size.py` with extra entries in its corner table), wanted 6.33% at tt and -20 C and 8.59% at tt and 85 C, but 7.50% and 7.39% for ss and ff at 27 C and 7.33% and 7.52% for tt at 3.0 V and 3.6 V. With vbc frozen by a 1 uF capacitor the two temperatures still wanted 7.26% and 9.28%. The kick at the share's zero grew from 17.8 mV at -20 C to 31.4 mV at 85 C, while the lift per share grew by only 30%. A decoupling that tracks the gate oxide cannot close that, which the next section confirms.
+
+## Whole-pulse charge
+
+The row pulse_charge holds the terminal current from the STIM edge to 3 us after the stop edge, less the settled load current times the STIM length, within 1 pC at codes 1, 4 and 7 and every corner (codes bench, 20 us of STIM). It is what a user of a short pulse sees: a one-clock pulse at code 7 is 350 pC, so 1 pC is 0.3% of it. On the design before this change (extracted core, codes bench with this measure) code 7 at slow gave -3.31 pC. The plan named three remedies, which were tried in turn.
+
+1. oen falls one clock after the units, so the charge on iarr and the units' turn-off tail reach the load instead of the clamp. On the old core this alone moved code 7 to +0.07 pC (tt), -0.93 pC (slow) and +1.46 pC (fast). What is left follows the vbp landing (+3.1 mV at slow, -4.5 mV at fast). Kept.
+2. The M2 gate pull-up matched to its pull-down. The switch-on transient of `make size`, extended with the units turned off 3 us later and iarr probed, gave the 50% points of the unit current 4.54 ns (tt), 5.13 ns (ss) and 4.09 ns (ff) after the input edge at turn-on and 4.57, 5.25 and 4.20 ns at turn-off, with the 1 um pull-up (schematic). The two edges already match within 0.12 ns, and pull-ups of 2, 3 and 4 um moved the difference by less than 0.1 ns. The pull-up stays at 1 um. The difference in the earlier review figures came from iarr's charge, which remedy 1 now delivers.
+3. A vbp decoupling of PMOS gate capacitors (eighteen 10 um by 10 um devices, about 5.4 pF, gate on vbp and the rest on VDDA) in place of the MIM. With MD at 30 uA, `make size` then wanted shares of 2.73% (ss), 3.20% (tt) and 3.91% (ff) of MD, against 2.18%, 2.54% and 3.13% with the MIM, and landed vbp at +2.2 mV (ss) and -2.7 mV (ff) against +2.0 mV and -2.5 mV. The shares did not close up, since the spread comes from temperature (see above), so the MIM stays.
+
+The full-scale change then did the rest. MD at 30 uA recovers vbp three times as fast, and the charge that a landing error costs the output falls by the same factor. The codes bench on the extracted core (`signoff sim signoff/hoist_stim.toml codes --corner CORNER --at code=1,4,7`, 2026-12-21) gave:
+
+| corner | code 1 | code 4 | code 7 | vbp landing, code 7 |
+|---|---|---|---|---|
+| tt | +0.08 pC | +0.21 pC | +0.21 pC | +0.89 mV |
+| slow | +0.12 pC | +0.22 pC | -0.00 pC | +2.72 mV |
+| fast | +0.08 pC | +0.33 pC | +0.64 pC | -3.59 mV |
+
+The terminal charge over the first 5 us still reads -3.00 pC (tt), -3.73 pC (slow) and -2.27 pC (fast) at code 7, because it counts the 4.5 ns from the clock edge to the unit current, which the end of STIM returns. Its row terminal_charge is marked out of reach in `signoff/hoist_stim.toml` with its three attempts and stays printed. Codes 1 and 4 now meet their 2 pC row.
 
 ## Core layout
 
-hoist_core (MD branch, unit array and pre-bias replica) is drawn by `layout/hoist_core.tcl`, a Magic batch script that places the kit's device generators and draws every strap explicitly. It reads the sizes from `spice/hoist_sizes.spice` at every run, so a new `make size` only needs `make layout`, which draws the core into `build/layout/hoist_core.gds`, plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml`. The block is 142.6 um by 63.7 um.
+hoist_core (MD branch, unit array and pre-bias replica) is drawn by `layout/hoist_core.tcl`, a Magic batch script that places the kit's device generators and draws every strap explicitly. It reads the sizes from `spice/hoist_sizes.spice` at every run, so a new `make size` only needs `make layout`, which draws the core into `build/layout/hoist_core.gds`, plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml`. The block is 149.4 um by 66.3 um.
 
 ![hoist_core](hoist_core.png)
 
 ### Arrangement
 
-The array is one row of 41 columns at a 3.4 um pitch. Each column holds one M1 finger with its own M2 finger right above it, and the two are joined in metal1, so every finger pair has its own X node (x0a to x6e in the schematic). MD takes the centre column. Full scale is set by MD against the units, so MD sits at the point about which every unit is balanced: a linear gradient along the row then moves MD and every unit by the same amount. Each unit's five columns, counted from MD, sum to zero:
+The array is one row of 43 columns at a 3.4 um pitch. Each column holds one M1 finger with its own M2 finger right above it, and the two are joined in metal1, so every finger pair has its own X node (x0a to x6e in the schematic, xda to xdc for MD). MD's three fingers take the three centre columns. Full scale is set by MD against the units, so MD sits at the point about which every unit is balanced: a linear gradient along the row then moves MD and every unit by the same amount. Each unit's five columns, counted from MD's middle finger, sum to zero:
 
 | unit | columns | sum of squares |
 |---|---|---|
-| 0 | -19 -8 5 9 13 | 700 |
-| 1 | -18 -5 -4 12 15 | 734 |
-| 2 | -17 -7 1 6 17 | 664 |
-| 3 | -15 -11 2 8 16 | 670 |
-| 4 | -13 -10 -6 11 18 | 750 |
-| 5 | -16 -12 4 10 14 | 712 |
-| 6 | -14 -9 -3 7 19 | 696 |
+| 0 | -20 -9 5 11 13 | 796 |
+| 1 | -17 -7 -3 7 20 | 796 |
+| 2 | -19 -4 -2 6 19 | 778 |
+| 3 | -16 -14 3 10 17 | 850 |
+| 4 | -15 -10 -5 12 18 | 818 |
+| 5 | -12 -11 -8 15 16 | 810 |
+| 6 | -18 -13 8 9 14 | 834 |
 
-Thirty-five fingers and MD cannot fill a row that is symmetric about MD, because the columns left beside MD come in pairs. Three inner dummies at -2, -1 and 3, whose positions also sum to zero, take the spare columns, and one dummy closes each end (columns -20 and 20). Every dummy has all its terminals on VDDA, and LVS drops it as a shorted device on both sides.
+Thirty-five fingers and MD's three cannot fill a row that is symmetric about MD, because the columns left beside MD come in pairs. Three inner dummies at -6, 2 and 4, whose positions also sum to zero, take the spare columns, and one dummy closes each end (columns -21 and 21). The table came from a short random search over the dummy positions and the split of the units, which kept the sums of squares within 5% of their mean. Every dummy has all its terminals on VDDA, and LVS drops it as a shorted device on both sides.
 
 The pre-bias shares are a band of their own above the gate lines, on the same centre column: segment 0 in the centre, segment 1 at plus and minus one, segment 2 at plus and minus two and three, with dummies at plus and minus four. The band pitch follows share_l (5.4 um at share_l = 4 um). The band shares the row's centroid across the row only, since it sits 32 um above the M1 fingers. A share only sets how far vbp is lifted during setup, a few percent of MD, so that offset was accepted. The ten gate switches (units and segments) are a row of their own on top, each driving its gate line through a metal3 drop.
 
 ### VDDA and iarr
 
-VDDA enters at the bottom of a 3 um metal3 trunk in the centre column, which lands through a via block on the M1 strap right over MD's source, the point to which vbp is referred. The strap is metal2 over the whole M1 row (about 20 um wide), so the drop from MD's source rises the same way on both sides, and every unit, spread over both sides, sees nearly the same average drop. The trunk also feeds the pre-bias band, the n-well ring and the switch row. iarr is a metal2 strap of about 10 um over the M2 row, and its port is at the right end of the row.
+VDDA enters at the bottom of a 3 um metal3 trunk in the centre column, which lands through a via block on the M1 strap right over the source of MD's middle finger, the point to which vbp is referred. The strap is metal2 over the whole M1 row (about 20 um wide), so the drop from MD's source rises the same way on both sides, and every unit, spread over both sides, sees nearly the same average drop. The trunk also feeds the pre-bias band, the n-well ring and the switch row. iarr is a metal2 strap of about 10 um over the M2 row, and its port is at the right end of the row.
 
 ### What LVS and the simulation see
 
@@ -171,7 +215,7 @@ The row, from the extracted layout with resistance, in `signoff run signoff/hois
 | slow (ss, 3.0 V, -20 C, high R and C) | 0.0035% | 50.17 uA | 351.3 uA |
 | fast (ff, 3.6 V, 85 C, low R and C) | 0.0031% | 50.61 uA | 354.3 uA |
 
-The planted fault `tests/faults/md_cascode_gate_line.patch` drops MD's cascode gate on the gate line of unit 6, one line below vbcd, and LVS reports that port vbcd lacks a gate.
+The planted fault `tests/faults/md_cascode_gate_line.patch` drops MD's cascode gates on the gate line of unit 6, one line below vbcd, and LVS reports that port vbcd lacks three gates.
 
 ## Bench run times
 

@@ -1,7 +1,7 @@
 <!-- Written by `make records` (model/records.py, needs matplotlib). Edit the script, not this file. -->
 # Model records
 
-These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 22 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 00:21 UTC, 2026-12-21 00:22 UTC). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
+These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 44 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 04:11 UTC, 2026-12-21 04:12 UTC). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
 
 | corner | process | VDDA | VDD | temperature |
 |---|---|---|---|---|
@@ -11,13 +11,13 @@ These are the HOIST-stim records that take too long for CI. They were made by `m
 
 ## Full scale over mismatch
 
-Each corner has 10,000 dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed 1 at every corner, so a draw is the same die at each corner). The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within 5 % (stretch 2 %), and the random budget is 1.5 % one sigma. The systematic column is the model without mismatch.
+Each corner has 10,000 dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed 1 at every corner, so a draw is the same die at each corner). The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within 5 % (stretch 2 %), and the random budget is 1.1 % one sigma. The systematic column is the model without mismatch.
 
 | corner | reference | systematic | mean | one sigma | within 5 % | within 2 % | worst draw |
 |---|---|---|---|---|---|---|---|
-| tt | 10.045 uA | +0.88 % | +0.88 % | 1.72 % | 99.05 % | 70.01 % | +8.09 % |
-| slow | 10.038 uA | +0.46 % | +0.47 % | 1.88 % | 98.93 % | 69.88 % | +8.37 % |
-| fast | 10.052 uA | +1.27 % | +1.28 % | 1.58 % | 98.97 % | 65.98 % | +7.89 % |
+| tt | 10.045 uA | +0.54 % | +0.54 % | 1.06 % | 100.00 % | 90.60 % | +4.69 % |
+| slow | 10.038 uA | +0.27 % | +0.27 % | 1.15 % | 100.00 % | 91.23 % | +4.82 % |
+| fast | 10.052 uA | +0.79 % | +0.79 % | 0.97 % | 100.00 % | 88.65 % | +4.59 % |
 
 ![Full-scale error over mismatch at each corner](full_scale.png)
 
@@ -27,12 +27,12 @@ The same dies give endpoint INL and DNL over codes 0 to 7. Each die is represent
 
 | corner | figure | median | 99 % | 99.9 % | worst | within 0.3 LSB |
 |---|---|---|---|---|---|---|
-| tt | INL | 0.010 | 0.024 | 0.030 | 0.032 | 100.00 % |
-| tt | DNL | 0.009 | 0.018 | 0.022 | 0.031 | 100.00 % |
-| slow | INL | 0.012 | 0.027 | 0.033 | 0.035 | 100.00 % |
-| slow | DNL | 0.010 | 0.020 | 0.024 | 0.034 | 100.00 % |
-| fast | INL | 0.009 | 0.022 | 0.027 | 0.029 | 100.00 % |
-| fast | DNL | 0.009 | 0.017 | 0.020 | 0.028 | 100.00 % |
+| tt | INL | 0.012 | 0.029 | 0.036 | 0.038 | 100.00 % |
+| tt | DNL | 0.012 | 0.023 | 0.026 | 0.037 | 100.00 % |
+| slow | INL | 0.014 | 0.032 | 0.040 | 0.042 | 100.00 % |
+| slow | DNL | 0.013 | 0.025 | 0.029 | 0.041 | 100.00 % |
+| fast | INL | 0.011 | 0.027 | 0.033 | 0.035 | 100.00 % |
+| fast | DNL | 0.011 | 0.021 | 0.024 | 0.034 | 100.00 % |
 
 ![Worst INL and DNL of each die](linearity.png)
 
@@ -42,13 +42,13 @@ This is the model's turn-on at each code with the pre-bias in use, into 5 kOhm p
 
 | code | tt charge (pC) | tt landing (mV) | slow charge (pC) | slow landing (mV) | fast charge (pC) | fast landing (mV) |
 |---|---|---|---|---|---|---|
-| 1 | -0.31 | +0.46 | -0.33 | +0.77 | -0.25 | -0.04 |
-| 2 | -0.72 | +0.76 | -0.81 | +1.40 | -0.56 | -0.30 |
-| 3 | -1.16 | +0.94 | -1.36 | +1.92 | -0.82 | -0.72 |
-| 4 | -1.61 | +0.99 | -1.96 | +2.31 | -1.04 | -1.26 |
-| 5 | -2.05 | +0.94 | -2.59 | +2.62 | -1.17 | -1.94 |
-| 6 | -2.46 | +0.81 | -3.24 | +2.85 | -1.22 | -2.72 |
-| 7 | -2.84 | +0.66 | -3.87 | +2.91 | -1.16 | -3.61 |
+| 1 | -0.29 | +0.40 | -0.31 | +0.73 | -0.25 | +0.06 |
+| 2 | -0.68 | +0.68 | -0.72 | +1.36 | -0.58 | -0.24 |
+| 3 | -1.08 | +0.87 | -1.18 | +1.90 | -0.90 | -0.53 |
+| 4 | -1.50 | +0.97 | -1.67 | +2.36 | -1.22 | -0.92 |
+| 5 | -1.93 | +0.99 | -2.20 | +2.74 | -1.52 | -1.39 |
+| 6 | -2.37 | +0.94 | -2.75 | +3.07 | -1.81 | -1.93 |
+| 7 | -2.81 | +0.88 | -3.30 | +3.25 | -2.07 | -2.53 |
 
 ![Terminal charge and vbp landing against code](turn_on.png)
 
@@ -58,22 +58,22 @@ Each corner's process is run in DC on the extracted core with the mirror, output
 
 | corner | temperature | VDDA 3.0 V | 3.3 V | 3.6 V | span |
 |---|---|---|---|---|---|
-| tt | 27 C | +0.62 % | +0.88 % | +1.09 % | 0.47 % |
-| slow | -20 C | +0.46 % | +0.73 % | +0.96 % | 0.50 % |
-| fast | 85 C | +0.83 % | +1.06 % | +1.27 % | 0.45 % |
+| tt | 27 C | +0.37 % | +0.54 % | +0.69 % | 0.32 % |
+| slow | -20 C | +0.27 % | +0.46 % | +0.62 % | 0.35 % |
+| fast | 85 C | +0.49 % | +0.65 % | +0.79 % | 0.30 % |
 
 | corner | VDDA | -20 C | 25 C | 85 C | span |
 |---|---|---|---|---|---|
-| tt | 3.3 V | +0.80 % | +0.87 % | +0.99 % | 0.18 % |
-| slow | 3.0 V | +0.46 % | +0.55 % | +0.67 % | 0.21 % |
-| fast | 3.6 V | +1.11 % | +1.17 % | +1.27 % | 0.16 % |
+| tt | 3.3 V | +0.50 % | +0.54 % | +0.61 % | 0.11 % |
+| slow | 3.0 V | +0.27 % | +0.33 % | +0.41 % | 0.14 % |
+| fast | 3.6 V | +0.70 % | +0.73 % | +0.79 % | 0.09 % |
 
 At each corner's own VDDA and temperature, the DC run is compared below with the model's systematic full scale, each against its own reference current. The DC run is also given against the nominal 10 uA.
 
 | corner | DC reference | DC error | DC error against 10 uA | model reference | model error |
 |---|---|---|---|---|---|
-| tt | 10.045 uA | +0.876 % | +1.329 % | 10.045 uA | +0.876 % |
-| slow | 10.038 uA | +0.461 % | +0.841 % | 10.038 uA | +0.461 % |
-| fast | 10.052 uA | +1.272 % | +1.800 % | 10.052 uA | +1.272 % |
+| tt | 10.045 uA | +0.541 % | +0.994 % | 10.045 uA | +0.541 % |
+| slow | 10.038 uA | +0.270 % | +0.650 % | 10.038 uA | +0.270 % |
+| fast | 10.052 uA | +0.790 % | +1.316 % | 10.052 uA | +0.790 % |
 
 ![Full-scale error against VDDA and temperature](supply_temperature.png)
