@@ -31,6 +31,8 @@ FORCE_SPAN = {"p": (-0.06, 0.06, 0.002), "c": (-0.15, 0.45, 0.005)}
 TABLE_SPAN = {"p": (-0.06, 0.06, 0.01), "c": (-0.15, 0.45, 0.025)}
 HELD = ((0, False), (1, False), (1, True))
 MISMATCH_COPIES = 40
+# ngspice's parse time grows faster than the instance count, so the copies run in decks of ten
+MISMATCH_CHUNK = 10
 PARALLEL = 2
 
 
@@ -219,11 +221,14 @@ Vhd vbcd 0 dc {stim['vbcd']}
 {entry_run("held.dat", ["v(term)", "i(vterm)", "i(viarr)", "i(vhp)", "i(vhc)"])}"""
 
 
-def mismatch_deck(env):
-    """Separate copies of a unit, of MD with its cascode, and of the NMOS pair, each with its own draw."""
+def mismatch_deck(env, copies, seed):
+    """Separate copies of a unit, of MD with its cascodes, and of the NMOS pair, each with its own draw.
+
+    The first seed option of a deck is the one ngspice uses, so each chunk's own seed goes ahead of
+    the header's."""
     stim = env["stim"][7]
     lines = []
-    for copy in range(MISMATCH_COPIES):
+    for copy in copies:
         for finger in range(5):
             node = f"u{copy}_{finger}"
             lines.append(f"Xu1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
@@ -246,10 +251,11 @@ def mismatch_deck(env):
             lines.append(f"Xnb{copy}_{finger} s{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
                          "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
         lines.append(f"Vs{copy} bpd s{copy} 0")
-    names = [f"i(vu{copy})" for copy in range(MISMATCH_COPIES)]
-    names += [f"i(vd{copy})" for copy in range(MISMATCH_COPIES)]
-    names += [f"i(vs{copy})" for copy in range(MISMATCH_COPIES)]
-    return f"""{preamble('model block run: mismatch of units, MD and the NMOS pair', env)}.param MC_MM_SWITCH=1
+    names = [f"i(vu{copy})" for copy in copies]
+    names += [f"i(vd{copy})" for copy in copies]
+    names += [f"i(vs{copy})" for copy in copies]
+    title = f"model block run: mismatch of units, MD and the NMOS pair\n.option seed={seed}"
+    return f"""{preamble(title, env)}.param MC_MM_SWITCH=1
 Vbp bp 0 dc {stim['vbp']}
 Vbc bc 0 dc {stim['vbc']}
 Vout out 0 dc {stim['term']}
@@ -390,12 +396,19 @@ def held_runs(env):
 
 
 def mismatch(env):
-    text = run_ngspice(env["dir"] / "blocks" / "mismatch", "mismatch", mismatch_deck(env))
-    values = echoed(text, "mismatch", 1)
-    if sorted(values) != list(range(3 * MISMATCH_COPIES)):
-        raise BenchError("mismatch: a copy is missing from the block run")
-    currents = np.abs([values[index][0] for index in range(3 * MISMATCH_COPIES)])
-    units, md, pair = np.split(currents, 3)
+    base = int(os.environ.get("SIGNOFF_SEED") or 1)
+    groups = [[], [], []]
+    for first in range(0, MISMATCH_COPIES, MISMATCH_CHUNK):
+        copies = range(first, min(first + MISMATCH_CHUNK, MISMATCH_COPIES))
+        seed = base + 1000 * (first // MISMATCH_CHUNK + 1)
+        text = run_ngspice(env["dir"] / "blocks" / f"mismatch_{first}", "mismatch", mismatch_deck(env, copies, seed))
+        values = echoed(text, "mismatch", 1)
+        if sorted(values) != list(range(3 * len(copies))):
+            raise BenchError("mismatch: a copy is missing from the block run")
+        currents = np.abs([values[index][0] for index in range(3 * len(copies))])
+        for group, part in zip(groups, np.split(currents, 3)):
+            group.extend(part)
+    units, md, pair = (np.array(group) for group in groups)
     relative = lambda group: float(np.std(group, ddof=1) / np.mean(group))  # noqa: E731
     return {"sigma_unit": relative(units), "sigma_md": relative(md), "sigma_pair": relative(pair),
             "copies": MISMATCH_COPIES}

@@ -2,7 +2,9 @@
 
 HOIST-stim is the stimulation current DAC of a sub-millimetre, wirelessly powered peripheral nerve stimulator, on SKY130. Seven thermometer-decoded 50 uA PMOS cascode units source up to 350 uA (code 7) into the electrode, mirrored from a 10 uA bench reference. A sequencer steps each pulse through setup, stimulation, an interphase gap and a short to ground.
 
-The unit gate line vbp is held slightly high during setup by a replica of the diode branch, switched in by binary segments of one, two and four unit shares. When the units turn on, each gate gives up its channel and overlap charge to vbp, and that charge lands the line on its bias instead of below it. The cascode gate line vbc gets the opposite treatment: the M2 gates falling from VDDA would lift it, so a capacitor per unit share on each pre-bias segment pulls the same charge back out at the same edge. iarr is clamped to ground until the short opens, so the output switch never closes onto a charged node. A stopped clock, a lost logic supply or an odd command never leaves current flowing: a clock-present guard forces every level shifter to its safe state, in which the units are off, the output switch is open and the short is closed.
+The unit gate line vbp is held slightly high during setup by a replica of the diode branch, switched in by binary segments of one, two and four unit shares. When the units turn on, each gate gives up its channel and overlap charge to vbp, and that charge lands the line on its bias instead of below it. The cascode gate line vbc gets the opposite treatment: the M2 gates falling from VDDA would lift it, so a capacitor per unit share on each pre-bias segment pulls the same charge back out at the same edge. iarr is clamped to ground until the short opens, so the output switch never closes onto a charged node, and the output switch opens one clock after the units turn off, so the units' tail and iarr's own charge reach the electrode. A stopped clock, a lost logic supply or an odd command never leaves current flowing: a clock-present guard forces every level shifter to its safe state, in which the units are off, the output switch is open and the short is closed.
+
+The diode branch MD runs at three times the reference, as three unit fingers at 30 uA in the centre of the array's common centroid. That triples its matching area without a new device, so full scale holds 5% over mismatch, and it recovers vbp from the turn-on three times as fast, so a short pulse delivers the charge that its code asks for within 1 pC.
 
 The short stays closed in IDLE as well as in SHORT, so an electrode that the SHORT phase leaves partly charged (it discharges through the tissue resistance, about 82% left after 100 us into 100 nF and 5 kOhm) goes on balancing between pulses.
 
@@ -24,13 +26,13 @@ The analog rail VDDA is 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, the sequencer
 
 | block | file | contents |
 |---|---|---|
-| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input pair and sinks, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling |
+| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input diode, MD's 30 uA sink and the 10 uA sinks at L = 12 um, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling |
 | hoist_prebias | `spice/hoist_prebias.spice` | replica of the MD branch in segments of one, two and four unit shares, joined to the vbp diode node during setup |
 | hoist_array | `spice/hoist_array.spice` | seven units of five M1 and M2 finger pairs, M2 gate switched to vbc by a transmission gate or pulled to VDDA, dummy fingers |
 | hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate, NMOS short closed while shtn_h is low, iarr clamp released with the short |
 | hoist_guard | `spice/hoist_guard.spice` | clock-present detector, force high at power-up and 3 to 8 us after the last clock edge |
 | hoist_ls | `spice/hoist_ls.spice` | cross-coupled 1.8 V to VDDA shifter, force drives out low |
-| hoist_core | `spice/hoist_core.spice` | MD branch (diode through its cascode, setting vbp), array and pre-bias, drawn by `layout/hoist_core.tcl` |
+| hoist_core | `spice/hoist_core.spice` | MD branch (three unit fingers at 30 uA, each diode-connected through its cascode, setting vbp), array and pre-bias, drawn by `layout/hoist_core.tcl` |
 | hoist_dac | `spice/hoist_dac.spice` | analog top with thirteen shifters, the clock shifter never forced |
 | hoist_seq | `rtl/hoist_seq.sv` | sequencer, run in ngspice through d_cosim and Icarus |
 
