@@ -19,7 +19,7 @@ Iref rail iref_src 10u
 Rref rail iref_src 50Meg
 Vmref iref_src iref 0
 
-Xmirror vdda 0 iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2 hoist_mirror
+Xmirror vdda 0 iref vbp vbc vbcd ibg 0 0 0 hoist_mirror
 Xcore vdda 0 vbp vbc vbcd hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 hi hi hi iarr hoist_core
 Xoutsw vdda 0 iarr iout hi 0 hi 0 hoist_outsw
 Xguard vdda 0 ibg 0 force hoist_guard

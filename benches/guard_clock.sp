@@ -1,4 +1,4 @@
-HOIST-stim guard bench: clock stopped 20 us into stimulation
+HOIST-stim guard bench: clock stopped 5 us into stimulation
 .include spice/hoist_sizes.spice
 .include spice/hoist_ls.spice
 .include spice/hoist_guard.spice
@@ -25,8 +25,8 @@ Rref rail iref_src 50Meg
 Vmref iref_src iref 0
 
 * 1 MHz clock and controls through 1 kOhm with 5 ns edges
-* the last rising edge is at 42.5 us, 20 us after the edge that enters stimulation
-Vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u 43)
+* the last rising edge is at 27.5 us, 5 us after the edge that enters stimulation
+Vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 495n 1u 28)
 Rclk clk_src clk 1k
 Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddd})
 Rrst rst_src rst_n 1k
@@ -56,7 +56,7 @@ Vmload load_m 0 0
 .save i(vmload)
 
 .control
-tran 10n 60u 0 100n
+tran 10n 45u 0 100n
 let iload = i(vmload)
 let clk = v(clk_dac)
 let vddd = v(vddd)

@@ -1,4 +1,4 @@
-HOIST-stim guard bench: VDD falling to 0 V in 1 us, 20 us into stimulation
+HOIST-stim guard bench: VDD falling to 0 V in 1 us, 5 us into stimulation
 .include spice/hoist_sizes.spice
 .include spice/hoist_ls.spice
 .include spice/hoist_guard.spice
@@ -15,8 +15,8 @@ HOIST-stim guard bench: VDD falling to 0 V in 1 us, 20 us into stimulation
 * supplies, 1 ohm source resistance, ramped at power-up
 Vdda vdda_src 0 pwl(0 0 1u {vdd})
 Rdda vdda_src vdda 1
-* VDD collapses from 42.6 us, just after a rising clock edge
-Vddd vddd_src 0 pwl(0 0 1u {vddd} 42.6u {vddd} 43.6u 0)
+* VDD collapses from 27.6 us, just after a rising clock edge
+Vddd vddd_src 0 pwl(0 0 1u {vddd} 27.6u {vddd} 28.6u 0)
 Rddd vddd_src vddd 1
 
 * 10 uA bench reference from its own rail, 50 MOhm source impedance
@@ -56,7 +56,7 @@ Vmload load_m 0 0
 .save i(vmload)
 
 .control
-tran 10n 60u 0 100n
+tran 10n 45u 0 100n
 let iload = i(vmload)
 let clk = v(clk_dac)
 let vddd = v(vddd)

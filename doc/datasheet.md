@@ -207,10 +207,12 @@ The architecture, seven thermometer units with a pre-biased gate line, comes fro
 - A clock guard was added. Stop and the timeout both need the clock, so a clock that stopped in STIM would have left 350 uA flowing. Every shifter takes force from the guard, and low outputs mean safe.
 - The vbc kick is cancelled. The seven M2 gates falling from VDDA onto vbc lifted it by 237 mV in the first cut (schematic), and the units started about 30% low. One 40 fF MIM per unit share from vbc to each pre_h segment pulls the charge back out, and the step is now -17.8 to -21.6 mV (run S). The MD cascode takes its gate from a second replica, vbcd, so what remains of the kick never reaches the vbp diode.
 - The output has a clamp. iarr floated near 2 V with the output off, and closing the output switch dumped it into the load (2.85 mA for about 1 ns at tt in the first cut). An NMOS now holds iarr at ground while the short is closed.
-- The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 8 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row.
+- The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 12 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row.
+- MD runs at three times the reference, as three unit fingers at 30 uA with a 30 uA sink. A single finger at 10 uA left about one die in a hundred past 5% full scale. Series strings of unit fingers read 6 to 10 points high, and longer fingers grew the turn-on kick with the area, so MD takes more current instead. The quiescent current rises by 20 uA, and vbp recovers from the turn-on three times as fast.
+- oen falls one clock after the units, so the units' turn-off tail and the charge on iarr reach the electrode. With oen falling with the units, a 20 us pulse at code 7 delivered 3.3 pC less than its settled current times its length at the slow corner.
 - The M2 gate switch to vbc is a transmission gate, because vbc is near 1.3 V at the slow corner and a PMOS whose well is at VDDA cannot pass it.
-- M1 is 2 um long and M2 1 um. With 1 um and 0.5 um the compliance bench gave 2.8% droop. Every unit is five fingers of exactly the MD device, because one wide device fell into another bin of the kit's model and came out 6% low.
-- The pre-bias share is sized from switch-on transients of the whole DAC at tt, ss and ff (`make size`) and takes the middle of the three, 1.94% of MD. A share sized from one unit's charge overcorrected by 14 to 25 mV.
+- M1 is 2 um long and M2 1 um. With 1 um and 0.5 um the compliance bench gave 2.8% droop. Every unit is five fingers of exactly the MD finger, because one wide device fell into another bin of the kit's model and came out 6% low.
+- The pre-bias share is sized from switch-on transients of the whole DAC at tt, ss and ff (`make size`) and takes the middle of the three, 2.66% of MD's three fingers. A share sized from one unit's charge overcorrected by 14 to 25 mV.
 - SHORT lasts the longer of 100 clocks and the STIM before it, and the short stays closed in IDLE, because the electrode discharges through the tissue resistance and 100 clocks would return too little of a long pulse's charge.
 
 ## Stability and start-up
@@ -219,15 +221,15 @@ No block contains a feedback amplifier, and no block is self-biased. Every bias 
 
 | block | what holds its state | how fast it recovers, or how it starts |
 |---|---|---|
-| hoist_mirror | diode-connected nodes only, each with its decoupling: vbp on MD through its cascode, vbc and vbcd on their replicas | vbp time constant 119.8 ns (tt), 118.2 ns (slow), 120.6 ns (fast), vbc 253.5 ns, 259 ns and 246.5 ns (run M), against the 0.5 us of the settling budget at the slow corner |
-| hoist_prebias | joins the vbp diode in setup | lifts vbp by 25.5 mV (tt), 24.4 mV (slow) and 26.4 mV (fast) at code 7 (run M, summary printed by `make model`) |
+| hoist_mirror | diode-connected nodes only, each with its decoupling: vbp on MD through its cascodes, vbc and vbcd on their replicas | vbp time constant 42.09 ns (tt), 41.37 ns (slow), 42.47 ns (fast), vbc 253.4 ns, 259.1 ns and 246.5 ns (run M), against the 0.5 us of the settling budget at the slow corner |
+| hoist_prebias | joins the vbp diode in setup | lifts vbp by 22.5 mV (tt), 22.2 mV (slow) and 22.7 mV (fast) at code 7 (run M, summary printed by `make model`) |
 | hoist_core, hoist_array | open-loop cascode current sources | settled within 1% in 0.314 us at the slow corner (run S) |
 | hoist_outsw | switches only | |
 | hoist_guard | a charge pump against a leak from ibg, with one device that adds hysteresis once force is high | its hold capacitor sits on VDDA, so force comes up high with VDDA (power-up row) |
 | hoist_ls | cross-coupled latch, bistable by design | comes up with its output low, set by two 20 fF capacitors, and force drives it low |
 | hoist_seq | registers | asynchronous reset to IDLE |
 
-The line capacitances behind those time constants, taken by the model bench at code 7, are 9.5 pF on vbp and 6.5 pF on vbc at tt, more than the 5.4 pF of decoupling because of the gates and wiring on each line.
+The line capacitances behind those time constants, taken by the model bench at code 7, are 10.0 pF on vbp and 6.5 pF on vbc at tt, more than the 5.4 pF of decoupling because of the gates and wiring on each line.
 
 ## Rows not met
 

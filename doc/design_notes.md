@@ -136,9 +136,11 @@ The 40 mismatch samples of the full-scale bench on the extracted core (`signoff 
 
 | corner | one sigma | mean minus three sigma | mean plus three sigma | limit |
 |---|---|---|---|---|
-| tt | 1.02% | -2.50% | +3.61% | within 5% |
-| slow | 1.11% | -3.24% | +3.43% | within 5% |
-| fast | 0.94% | -2.06% | +3.59% | within 5% |
+| tt | 1.02% | -2.62% | +3.51% | within 5% |
+| slow | 1.11% | -3.20% | +3.47% | within 5% |
+| fast | 0.94% | -2.11% | +3.55% | within 5% |
+
+The first full-scale bench left the mirror's pre_h ports, which carry only the vbc cancellation capacitors, on nets of their own. In an operating point they float, ngspice reported a singular matrix at pre_h0, and at tt every sample converged only through the transient fallback (first clean-clone CI run). The ports are now tied low, as the core's pre-bias inputs are, and every sample converges directly.
 
 The systematic error went down as well, to +0.54% (tt), +0.27% (slow) and +0.79% (fast) at code 7 in the codes bench (extracted core), because the longer NMOS sinks follow the diode's VDS more closely.
 
@@ -161,6 +163,8 @@ The full-scale change then did the rest. MD at 30 uA recovers vbp three times as
 | tt | +0.08 pC | +0.21 pC | +0.21 pC | +0.89 mV |
 | slow | +0.12 pC | +0.22 pC | -0.00 pC | +2.72 mV |
 | fast | +0.08 pC | +0.33 pC | +0.64 pC | -3.59 mV |
+
+A pulse of one clock carries the same error as the 20 us pulse, since the turn-on and the turn-off both settle within a clock. The codes deck with stop moved to one clock after the entry, run once at code 7 on the schematic with `tools/run_deck.py`, delivered +0.83 pC (tt), +0.61 pC (slow) and +1.21 pC (fast) against the settled current of the 20 us deck times 1 us, where the 20 us deck itself gave +0.83 pC, +0.74 pC and +1.22 pC on the schematic. The extracted core reads lower, so a one-clock pulse at code 7 is within about 0.2% of its 350 pC.
 
 The terminal charge over the first 5 us still reads -3.00 pC (tt), -3.73 pC (slow) and -2.27 pC (fast) at code 7, because it counts the 4.5 ns from the clock edge to the unit current, which the end of STIM returns. Its row terminal_charge is marked out of reach in `signoff/hoist_stim.toml` with its three attempts and stays printed. Codes 1 and 4 now meet their 2 pC row.
 
@@ -254,20 +258,22 @@ The turn-on is then computed as follows. Each line starts from its SETUP value a
 
 The bench compares the model with twelve transistor transients at each corner: codes 1, 4 and 7, pre-bias in use and pre inputs held low, into the bench load and into 5 kOhm alone. Each is a 3.1 us run from the operating point, with the STIM edge at 1.1 us and the shifter inputs driven directly through 100 ohm. Overshoot and terminal charge are measured on both by the same function (`entry_figures`), against the mean of the last 0.5 us.
 
-Results of `make model` (`signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3`), 2026-12-21 00:22 UTC, model against the extracted core:
+Results of `make model` (`signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3`), 2026-12-21 04:50 UTC, model against the extracted core with MD at 30 uA:
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| overshoot_error_pp, worst of twelve cases | 0.26 | 0.14 | 1.19 | 2 (model_overshoot) |
-| excess_charge_error_pc, worst of twelve cases | 0.79 | 0.68 | 0.53 | 1 (model_charge) |
-| landing_all_codes_mv, model, codes 1 to 7 | +0.99 | +2.91 | -3.61 | within 5 (model_landing) |
-| terminal_charge_all_codes_pc, model, codes 1 to 7 | -2.84 | -3.87 | -1.22 | printed |
-| sigma_unit_pct, sigma_md_pct, sigma_pair_pct | 0.61, 1.57, 0.59 | 0.66, 1.71, 0.67 | 0.56, 1.45, 0.52 | printed |
-| vbp_tau_ns, vbc_tau_ns | 120, 254 | 118, 259 | 121, 247 | printed |
+| overshoot_error_pp, worst of twelve cases | 0.48 | 0.41 | 0.69 | 2 (model_overshoot) |
+| excess_charge_error_pc, worst of twelve cases | 0.76 | 0.87 | 0.49 | 1 (model_charge) |
+| landing_all_codes_mv, model, codes 1 to 7 | +0.99 | +3.25 | -2.53 | within 5 (model_landing) |
+| terminal_charge_all_codes_pc, model, codes 1 to 7 | -2.81 | -3.30 | -2.07 | printed |
+| sigma_unit_pct, sigma_md_pct, sigma_pair_pct | 0.57, 0.70, 0.32 | 0.62, 0.76, 0.36 | 0.53, 0.65, 0.28 | printed |
+| vbp_tau_ns, vbc_tau_ns | 42, 253 | 41, 259 | 42, 247 | printed |
 
-The largest transistor overshoots are in the cases with the pre inputs held low into 5 kOhm alone: 4.8% at tt, 3.5% at slow and 6.1% at fast, all at code 4. Note that holding the pre inputs low also removes the vbc cancellation, since its capacitors are switched by the pre-bias segments. At code 7 vbc then rises about 175 mV at slow, M1 comes close to triode and the load current comes up over a few hundred nanoseconds, so the overshoot at code 7 is smaller than at code 4. The worst overshoot error, 1.19 points at fast, is code 7 with the pre inputs held low into 5 kOhm alone (3.03% model, 1.84% transistors). The worst charge error, 0.79 pC at tt, is code 7 with the pre inputs held low into the bench load (-2.44 pC model, -1.65 pC transistors). There the model gives vbc about 10% more charge in the first 10 ns than the transistors take, and none of the charge that the rising output couples into vbc through the on units' M2 gate-drain capacitance (about 19 fF a unit at tt, 210 fC at code 7 over the output's rise). The first is the M1 and M2 channels: with vbc up by 175 mV, M1 stays close to triode and both give up less charge than in the held run, where vbc does not move.
+With MD at 30 uA the vbp time constant fell from about 120 ns to 42 ns, and the largest transistor overshoot is now in the case with the pre inputs held low at code 4 into 5 kOhm alone (2.72% at tt, 1.63% at slow, 3.92% at fast). The worst overshoot errors are that case at tt and slow (2.24% model against 2.72% transistors at tt) and code 7 with the pre-bias into 5 kOhm alone at fast (0.58% against 1.26%). The worst charge error is code 7 with the pre inputs held low into the bench load at every corner (-8.41 pC model against -7.54 pC transistors at slow). As before, holding the pre inputs low also removes the vbc cancellation, and there the model gives vbc somewhat more charge than the transistors take and leaves out the output's coupling into vbc through the M2 gate-drain capacitance.
 
-The model's landing at every code is the row that the planted fault vbp_decoupling_mf moves. With the vbp decoupling multiplied by MF, which the kit's MIM ignores, vbp has a third of its capacitor, the same pre-bias lift and the same kick charge, so the model lands vbp at -7.9 mV at slow and -18.2 mV at fast, code 7 (fit on a copy of the netlist with the fault, outside signoff).
+The one-sigma figures come from 40 copies of each device group, so each carries about 11% statistical uncertainty of its own. This set of draws puts MD at 0.65 to 0.76%, below the 0.96 to 1.04% that a first run with other seeds gave and below the 1.71% divided by the square root of three that the old single finger implies. The 40 full-scale samples of the transistor bench (Full scale over mismatch) read 0.94 to 1.11%, so the model record below is on the low side of what the transistors show.
+
+The model's landing at every code is the row that the planted fault vbp_decoupling_mf moves. With the vbp decoupling multiplied by MF, which the kit's MIM ignores, vbp has a third of its capacitor, the same pre-bias lift and the same kick charge. On the design with MD at 10 uA this landed vbp at -7.9 mV at slow and -18.2 mV at fast, code 7 (fit on a copy of the netlist with the fault, outside signoff). The sign-off run reruns the model bench with the fault at every corner and needs the landing row to fail.
 
 ### Failures met while building the model
 
@@ -277,6 +283,8 @@ The model's landing at every code is the row that the planted fault vbp_decoupli
 - The first model full scale read 0.46% above the stim bench at each corner, because it took the nominal 10 uA, while the bench's 50 MOhm source adds about 46 nA. The operating points now measure the reference where it enters iref.
 - With the trapezoidal rule, the current through the 0 V probe ahead of the load rang from sample to sample by about 5 uA in the held runs, and the model multiplied it by the code. Every transient of the bench now uses Gear integration, which removed the ringing and ran no slower (7.0 s against 7.8 s of CPU for one entry transient). The errors moved to 1.19 points and 0.79 pC from 1.26 points and 0.68 pC.
 - The output coupling into vbc was tried as a term that grows with the square of the code, with the coupling capacitance from an AC run of the unit table (19 fF a unit at tt). Without the smaller channel charge beside it, the charge error grew to 2.97 pC at tt, so the term was taken out again.
+
+- With MD at 30 uA the mismatch block run held 2,240 device instances and took 114 s at tt, nearly all of it parsing: ngspice's parse time grows faster than the instance count (560 instances parse and solve in 8 s). The 40 copies now run in four decks of ten. Each deck puts its own seed option ahead of the header, because the first seed option of a deck is the one that ngspice uses, and a later one left every deck with the same draws.
 
 ### Run time
 

@@ -1,7 +1,7 @@
 <!-- Written by `make records` (model/records.py, needs matplotlib). Edit the script, not this file. -->
 # Model records
 
-These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 44 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 04:11 UTC, 2026-12-21 04:12 UTC). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
+These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 60 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 04:47 UTC). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
 
 | corner | process | VDDA | VDD | temperature |
 |---|---|---|---|---|
@@ -15,9 +15,9 @@ Each corner has 10,000 dies drawn from the model's one-sigma errors of the units
 
 | corner | reference | systematic | mean | one sigma | within 5 % | within 2 % | worst draw |
 |---|---|---|---|---|---|---|---|
-| tt | 10.045 uA | +0.54 % | +0.54 % | 1.06 % | 100.00 % | 90.60 % | +4.69 % |
-| slow | 10.038 uA | +0.27 % | +0.27 % | 1.15 % | 100.00 % | 91.23 % | +4.82 % |
-| fast | 10.052 uA | +0.79 % | +0.79 % | 0.97 % | 100.00 % | 88.65 % | +4.59 % |
+| tt | 10.045 uA | +0.54 % | +0.54 % | 0.81 % | 100.00 % | 96.47 % | +3.74 % |
+| slow | 10.038 uA | +0.27 % | +0.27 % | 0.88 % | 100.00 % | 97.14 % | +3.78 % |
+| fast | 10.052 uA | +0.79 % | +0.79 % | 0.74 % | 100.00 % | 95.00 % | +3.71 % |
 
 ![Full-scale error over mismatch at each corner](full_scale.png)
 
@@ -27,12 +27,12 @@ The same dies give endpoint INL and DNL over codes 0 to 7. Each die is represent
 
 | corner | figure | median | 99 % | 99.9 % | worst | within 0.3 LSB |
 |---|---|---|---|---|---|---|
-| tt | INL | 0.012 | 0.029 | 0.036 | 0.038 | 100.00 % |
-| tt | DNL | 0.012 | 0.023 | 0.026 | 0.037 | 100.00 % |
-| slow | INL | 0.014 | 0.032 | 0.040 | 0.042 | 100.00 % |
-| slow | DNL | 0.013 | 0.025 | 0.029 | 0.041 | 100.00 % |
-| fast | INL | 0.011 | 0.027 | 0.033 | 0.035 | 100.00 % |
-| fast | DNL | 0.011 | 0.021 | 0.024 | 0.034 | 100.00 % |
+| tt | INL | 0.010 | 0.023 | 0.028 | 0.030 | 100.00 % |
+| tt | DNL | 0.009 | 0.017 | 0.020 | 0.029 | 100.00 % |
+| slow | INL | 0.011 | 0.026 | 0.031 | 0.034 | 100.00 % |
+| slow | DNL | 0.010 | 0.019 | 0.023 | 0.032 | 100.00 % |
+| fast | INL | 0.009 | 0.021 | 0.026 | 0.027 | 100.00 % |
+| fast | DNL | 0.008 | 0.016 | 0.019 | 0.027 | 100.00 % |
 
 ![Worst INL and DNL of each die](linearity.png)
 
