@@ -233,7 +233,21 @@ Each pulse bench runs the whole DAC with the sequencer in d_cosim. The CPU times
 
 The three stim corners ran side by side and took 1846 s of CPU time together, so the table gives a third of that at each corner.
 
-A run spends its time at the clock edges. Each 1 us clock period takes about 190 time points, nearly all within 10 ns of its two edges, where the clock buffer, the shifters and the guard switch, and the 100 ns step limit binds on only about three of them. A limit of 1 us away from the stimulation entry was tried on the codes deck at tt, code 4 (`tools/run_deck.py`): 9,363 time points against 9,393 and 153 s of CPU time against 146 s, with every figure within 1e-4 of its unit of the run at 100 ns. Nothing was gained, so every pulse bench keeps the 100 ns limit. The run time follows the number of clock edges, which is why the codes bench ends 4.5 us into the gap and the balance bench uses a 20 us pulse. The stim bench needs its whole short for the function checks and keeps its 234 us.
+A run spends its time at the clock edges. Each 1 us clock period takes about 190 time points, nearly all within 10 ns of its two edges, where the clock buffer, the shifters and the guard switch, and the 100 ns step limit binds on only about three of them. A limit of 1 us away from the stimulation entry was tried on the codes deck at tt, code 4 (`tools/run_deck.py`): 9,363 time points against 9,393 and 153 s of CPU time against 146 s, with every figure within 1e-4 of its unit of the run at 100 ns. Nothing was gained, so every pulse bench keeps the 100 ns limit. The run time follows the number of clock edges, which is why the codes bench ends 4.5 us into the gap and the balance bench uses a 20 us pulse.
+
+The machine of the later runs is slower. The codes deck at tt, code 1, took 180 s of CPU on the design before MD's change and 188 s after it, alone on the machine, against 130 s in the table above, so the figures below are about 1.4 times the earlier ones for the same work.
+
+| bench (this machine, `.ci/run` of commit 284cb8e) | simulated | runs | CPU time of the runs together |
+|---|---|---|---|
+| stim, code 7, 100 us of stimulation, whole short | 234 us | 3 | 83 min |
+| codes, codes 1, 4 and 7 | 47 us | 9 | 59 min |
+| linearity, whole DAC with a running clock | 32 us | 40 | 36 min |
+| guard_clock and guard_supply, clock or VDD lost 20 us into STIM | 60 us | 6 | 32 min |
+| model bench | block runs and 12 entries | 3 | 18 min of wall time, two runs at a time |
+| balance, code 7 | 153 us | 1 | 17 min |
+| fullscale, operating points | | 120 | about 3 min |
+
+That run took 288.6 CPU-minutes of user time and 57.3 minutes on 8 cores, past the 200 CPU-minutes that keep CI within 120 minutes on two cores. Three benches were shortened where no row needs the length. The linearity bench now drives the mirror, the core and the output switch with their shifter outputs held by sources, as the full-scale bench does, so it runs without the clock (40 samples in 2.5 CPU-minutes, INL 0.027 LSB and DNL 0.020 LSB at most, against 0.026 and 0.019 LSB from the whole DAC in that run). The guard benches stop the clock or VDD 5 us into STIM instead of 20 us (trip 7.20 us and 6.69 us at slow against 7.20 us and 6.69 us). The stim bench ends 10 us into the short instead of at its end. The short only has to close and stay closed there, its length is the logic bench's to hold, and every further clock of it cost the run about 190 time points.
 
 ## CI time with the extracted core
 
@@ -305,17 +319,17 @@ The flow repairs two corners in one session, with a 5% derate (0.95 early, 1.05 
 
 The figures are taken from `6_final.odb` with its SDC and the flow's own extracted SPEF (nominal RC). Each corner is timed in an OpenROAD session of its own with only that corner's Liberty loaded. The route figure is the count of DRC markers that the detailed router left in the final database, and a database without them fails the bench.
 
-Figures from `signoff sim signoff/hoist_stim.toml flow --corner tt`, 2026-12-20, with every row met:
+Figures of the flow bench in the `.ci/run` of commit 284cb8e, 2026-12-21, with oen held for a clock after the units and every row met:
 
 | figure | value | limit |
 |---|---|---|
 | route_violations | 0 | at most 0 |
-| setup_slack_slow_ns | 196.880 | at least 0 |
-| hold_slack_slow_ns | 0.984 | at least 0 |
-| setup_slack_fast_ns | 199.169 | at least 0 |
-| hold_slack_fast_ns | 0.301 | at least 0 |
+| setup_slack_slow_ns | 196.598 | at least 0 |
+| hold_slack_slow_ns | 0.978 | at least 0 |
+| setup_slack_fast_ns | 199.102 | at least 0 |
+| hold_slack_fast_ns | 0.299 | at least 0 |
 
-The worst setup path runs from the stop input to the shtn register. The worst hold paths are short register-to-register paths, tmo back to itself at the fast corner and state to armed at the slow one. Without the derate the fast hold slack would be 0.316 ns. The run took 3 min 42 s of wall time and 294 s user plus 17 s system CPU time on 2 threads (load average about 3.5 on 8 cores). Most of it is detailed routing (158 s CPU) and global routing (59 s CPU), and about 50 s CPU of each of those two steps goes to pin access.
+The paths below were read in the run of 2026-12-20, before the oen change, whose slacks were 196.880, 0.984, 199.169 and 0.301 ns, and were not read again. The worst setup path ran from the stop input to the shtn register. The worst hold paths were short register-to-register paths, tmo back to itself at the fast corner and state to armed at the slow one. Without the derate the fast hold slack would have been 0.316 ns. That run took 3 min 42 s of wall time and 294 s user plus 17 s system CPU time on 2 threads (load average about 3.5 on 8 cores). Most of it is detailed routing (158 s CPU) and global routing (59 s CPU), and about 50 s CPU of each of those two steps goes to pin access.
 
 ### Choices met on the way
 
