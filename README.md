@@ -42,14 +42,14 @@ Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it
 
 hoist_core is drawn, and every row of `signoff/hoist_stim.toml` simulates its layout extracted by Magic with capacitance, beside the other blocks as schematics with junction areas and estimated wire loads. The core's own row comes from its layout extracted with resistance. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-Sign-off runs of `.ci/run` on a clean clone of commit 716e540, 2026-12-21: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (only terminal_charge fails, and it is on the pending list, marked out of reach), which gave the figures below. The four planted faults of CI were each caught, and the fifth runs only at a release. A figure in parentheses was printed by the same run at a corner where the row is not held.
+Sign-off runs of `.ci/run` on a clean clone of commit e394b9f, 2026-12-21: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (only terminal_charge fails, and it is on the pending list, marked out of reach), which gave the figures below. The four planted faults of CI were each caught, and the fifth runs only at a release. A figure in parentheses was printed by the same run at a corner where the row is not held.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
 | full scale, code 7 against 35 x iref | within 5% (stretch 2%) | +0.54% | +0.27% | +0.79% | extracted core | met, stretch met |
-| full scale over mismatch, mean minus and plus three sigma of 40 samples | within 5% | FSR_TT | FSR_SLOW | FSR_FAST | extracted core | met |
-| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | INL_MAX LSB | | extracted core | met |
-| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | DNL_MAX LSB | | extracted core | met |
+| full scale over mismatch, mean minus and plus three sigma of 40 samples | within 5% | -2.62, +3.51% | -3.20, +3.47% | -2.11, +3.55% | extracted core | met |
+| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.027 LSB | | extracted core | met |
+| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.020 LSB | | extracted core | met |
 | compliance, 0 V to VDDA - 0.7 V, code 7 | at most 1% | | 0.42% | | extracted core | met |
 | turn-on overshoot, code 7 | at most 8% (stretch 4%) | 0.0002% | 0.0002% | 0.0002% | extracted core | met, stretch met |
 | settled within 1% | at most 5 us | (0.26 us) | 0.27 us | (0.26 us) | extracted core | met |
@@ -64,12 +64,12 @@ Sign-off runs of `.ci/run` on a clean clone of commit 716e540, 2026-12-21: `sign
 | codes 1 and 4: vbp landing | within 5 mV | -0.55, +0.71 mV | +0.77, +2.43 mV | -0.65, -1.41 mV | extracted core | met |
 | balance, charge left against an ideal short | within 1 point | | +0.63 points | | extracted core | met |
 | balance, terminal current in GAP | at most 1 uA | | 0.13 uA | | extracted core | met |
-| core: worst unit against the mean, 2.3 V | at most 0.5% | UM_TT | UM_SLOW | UM_FAST | extracted core with resistance | met |
+| core: worst unit against the mean, 2.3 V | at most 0.5% | 0.0020% | 0.0021% | 0.0017% | extracted core with resistance | met |
 | core: DRC (KLayout and Magic), LVS | clean, matched | clean, matched | | | drawn layout | met |
 | sequencer bench (Icarus) | 0 failed | 0 of 231,758 checks | | | RTL | met |
 | unknown output bits after reset (Icarus) | 0 | 0 | | | RTL | met |
-| guard trip, clock stopped in STIM | 3 to 8 us | GC_TT | GC_SLOW | GC_FAST | extracted core | met |
-| guard trip, VDD lost in STIM | 3 to 8 us | GS_TT | GS_SLOW | GS_FAST | extracted core | met |
+| guard trip, clock stopped in STIM | 3 to 8 us | 5.87 us | 7.20 us | 4.63 us | extracted core | met |
+| guard trip, VDD lost in STIM | 3 to 8 us | 5.87 us | 6.69 us | 4.66 us | extracted core | met |
 | load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | extracted core | met |
 | VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | extracted core | met |
 | model against transistor overshoot, 12 STIM entries | at most 2 pp | 0.48 pp | 0.41 pp | 0.69 pp | model against extracted core | met |

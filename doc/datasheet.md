@@ -112,7 +112,7 @@ The figures come from the runs below. "Extracted core" means hoist_core as extra
 
 | run | command | circuit |
 |---|---|---|
-| S | `signoff run signoff/hoist_stim.toml`, whole, in `.ci/run` on a clean clone of commit 716e540, SIGNOFF OPEN | extracted core |
+| S | `signoff run signoff/hoist_stim.toml`, whole, in `.ci/run` on a clean clone of commit e394b9f, SIGNOFF OPEN | extracted core |
 | C | `signoff run signoff/hoist_core.toml` in the same `.ci/run`, SIGNOFF PASS | hoist_core extracted with resistance and capacitance |
 | M | the model bench of run S (`tools/model_bench.py`), which gave the same figures as `make model` at 04:50 UTC | block runs on the extracted core, and the model fitted to them |
 | F | the flow bench of run S (`flow/run.sh`) | hoist_seq through the stock OpenROAD flow |
@@ -124,14 +124,14 @@ Figures of runs S and C are the printed values rounded to three significant digi
 |---|---|---|---|---|---|---|---|---|---|
 | full-scale error | code 7, against 35 x iref | within 5 (stretch 2) | +0.270 (slow) | +0.541 | +0.789 (fast) | % | met, stretch met | extracted core | S |
 | settled output current | code 7 | | 352.3 (slow) | 353.5 | 354.6 (fast) | uA | printed, no row | extracted core | S |
-| full scale over mismatch | code 7, output at 2.3 V, controls held, 40 mismatch samples, mean minus and plus three sigma | within 5 | FS_MIN | FS_TT | FS_MAX | % | met | extracted core | S |
-| full-scale error, one sigma | the same 40 samples | 1.1 (budget, no row) | FS_SIG_MIN | FS_SIG_TT | FS_SIG_MAX | % | FS_SIG_STATUS | extracted core | S |
+| full scale over mismatch | code 7, output at 2.3 V, controls held, 40 mismatch samples, mean minus and plus three sigma | within 5 | -3.20 (slow) | -2.62, +3.51 | +3.55 (fast) | % | met | extracted core | S |
+| full-scale error, one sigma | the same 40 samples | 1.1 (budget, no row) | 0.942 (fast) | 1.02 | 1.11 (slow) | % | at the budget (slow) | extracted core | S |
 | full-scale error, one sigma | 10,000 model dies | 1.1 (budget, no row) | 0.74 (fast) | 0.81 | 0.88 (slow) | % | within the budget | model | R |
 | dies with full scale within 5% | the same 10,000 dies | | 100.00 | 100.00 | 100.00 | % | no row | model | R |
 | full-scale span over VDDA | DC, code 7, VDDA 3.0 to 3.6 V at each corner's temperature | | 0.30 (fast) | 0.32 | 0.35 (slow) | % | no row | extracted core | R |
 | full-scale span over temperature | DC, code 7, -20 to 85 C at each corner's VDDA | | 0.09 (fast) | 0.11 | 0.14 (slow) | % | no row | extracted core | R |
-| INL | 40 mismatch samples, slow, output at 2.3 V, controls held | at most 0.3 | INL_MIN | | INL_MAX | LSB | met | extracted core | S |
-| DNL | 40 mismatch samples, slow, output at 2.3 V, controls held | at most 0.3 | DNL_MIN | | DNL_MAX | LSB | met | extracted core | S |
+| INL | 40 mismatch samples, slow, output at 2.3 V, controls held | at most 0.3 | 0.00639 (sample 20) | | 0.0272 (sample 30) | LSB | met | extracted core | S |
+| DNL | 40 mismatch samples, slow, output at 2.3 V, controls held | at most 0.3 | 0.00417 (sample 25) | | 0.0198 (sample 13) | LSB | met | extracted core | S |
 | compliance | code 7, 0 V to VDDA - 0.7 V against the current at 0.5 V, slow | at most 1 | | | 0.415 (slow) | % | met | extracted core | S |
 | turn-on overshoot | code 7, resistor current | at most 8 (stretch 4) | 0.000176 (slow) | 0.000203 | 0.000227 (fast) | % | met, stretch met | extracted core | S |
 | turn-on overshoot | codes 1 and 4 | at most 8 | 0.000179 (slow, code 1) | 0.000218, 0.000201 | 0.000547 (slow, code 4) | % | met | extracted core | S |
@@ -146,14 +146,14 @@ Figures of runs S and C are the printed values rounded to three significant digi
 | vbp landing | codes 1 and 4 | within 5 | -1.41 (fast, code 4) | -0.551, +0.707 | +2.43 (slow, code 4) | mV | met | extracted core | S |
 | vbc step | code 7 | within 25 (budget, no row) | -19.0 (slow) | -17.8 | -14.3 (fast) | mV | within the budget | extracted core | S |
 | function checks | whole circuit with the sequencer, code 7 and codes 1 and 4 | 0 failed | 0 | 0 | 0 | | met | extracted core | S |
-| guard trip, clock stopped | 5 us into STIM, after the last clock edge | 3 to 8 | GC_MIN | GC_TT | GC_MAX | us | met | extracted core | S |
-| guard trip, VDD lost | VDD falls in 1 us, 5 us into STIM | 3 to 8 | GS_MIN | GS_TT | GS_MAX | us | met | extracted core | S |
-| load current after a trip | clock stopped, from 1 us after the trip | at most 1 | GCL_MIN | GCL_TT | GCL_MAX | uA | met | extracted core | S |
-| load current after a trip | VDD lost, from 1 us after the trip | at most 1 | GSL_MIN | GSL_TT | GSL_MAX | uA | met | extracted core | S |
-| power-up | VDDA ramped in 10 us with VDD at 0 V, largest load current | 0 errors (force low, or load above 1 uA) | PU_MIN | PU_TT | PU_MAX | uA | met, 0 errors | extracted core | S |
+| guard trip, clock stopped | 5 us into STIM, after the last clock edge | 3 to 8 | 4.63 (fast) | 5.87 | 7.20 (slow) | us | met | extracted core | S |
+| guard trip, VDD lost | VDD falls in 1 us, 5 us into STIM | 3 to 8 | 4.66 (fast) | 5.87 | 6.69 (slow) | us | met | extracted core | S |
+| load current after a trip | clock stopped, from 1 us after the trip | at most 1 | 6.53e-7 (tt) | 6.53e-7 | 1.48e-5 (fast) | uA | met | extracted core | S |
+| load current after a trip | VDD lost, from 1 us after the trip | at most 1 | 1.16e-7 (slow) | 1.35e-7 | 1.76e-7 (fast) | uA | met | extracted core | S |
+| power-up | VDDA ramped in 10 us with VDD at 0 V, largest load current | 0 errors (force low, or load above 1 uA) | 0.0521 (tt) | 0.0521 | 0.0864 (slow) | uA | met, 0 errors | extracted core | S |
 | charge balance | 20 us of code 7 into 100 nF in series with the load, charge left after SHORT against an ideal short, slow | within 1 | | | +0.629 (slow) | points | met | extracted core | S |
 | terminal current in GAP | from 1 us after the output switch opens, slow | at most 1 | | | 0.131 (slow) | uA | met | extracted core | S |
-| unit match | worst unit against the mean, output at 2.3 V, no mismatch | at most 0.5 | UM_MIN | UM_TT | UM_MAX | % | met | extracted core with resistance | C |
+| unit match | worst unit against the mean, output at 2.3 V, no mismatch | at most 0.5 | 0.00170 (fast) | 0.00198 | 0.00213 (slow) | % | met | extracted core with resistance | C |
 | DRC and LVS of hoist_core | KLayout and Magic rules | clean, matched | | | | | no violation, 134 devices and 26 ports match | drawn layout | C |
 | model against transistor overshoot | 12 STIM entries per corner (codes 1, 4 and 7, pre-bias on and off, with and without 10 pF) | at most 2 | 0.4136 (slow) | 0.4802 | 0.686 (fast) | pp | met | model against extracted core | M |
 | model against transistor terminal charge | the same 12 entries, first 1.5 us | at most 1 | 0.4941 (fast) | 0.7583 | 0.8708 (slow) | pC | met | model against extracted core | M |
@@ -246,6 +246,6 @@ This is the entry of `signoff/pending` after run S, with its best figure.
 
 About half of the terminal charge is spent in the first 5 ns, the delay from the clock edge to the unit current (about 4.5 ns of 350 uA), and most of the rest charges the DAC's own output node (design notes, Terminal charge, schematic). The end of STIM returns the delay, since the units turn off as late after the stop edge as they turned on after the entry, and oen now stays closed for a clock after the units, so the output node's charge reaches the electrode too. That is why the whole-pulse row, which a user of a short pulse sees, is met within 0.64 pC at every code and corner while the first 5 us miss 2 pC. The model puts the terminal charge over its shorter 1.5 us window past -2 pC from code 6 at tt and from code 5 at slow (run R), so by the model codes 5 and 6, which no transistor bench runs, miss that row as well. Codes 1 and 4 meet it.
 
-Full scale over mismatch is met at every corner. The 40 mismatch samples of run S give FS_SIG_TEXT one sigma, which is FS_SIG_WORD the plan's 1.1% budget, and the model record gives 0.81% (tt), 0.88% (slow) and 0.74% (fast) over 10,000 dies with every die within 5% (run R). The model's one-sigma inputs come from 40 copies of each device group, which put MD at 0.65 to 0.76% and the NMOS pair at 0.28 to 0.36% (block runs of run M). Forty copies carry about 11% uncertainty of their own, and this set reads on the low side of the transistor samples (design notes, Model).
+Full scale over mismatch is met at every corner. The 40 mismatch samples of run S give 1.02% (tt), 1.11% (slow) and 0.94% (fast) one sigma, which is at the plan's 1.1% budget, and the model record gives 0.81% (tt), 0.88% (slow) and 0.74% (fast) over 10,000 dies with every die within 5% (run R). The model's one-sigma inputs come from 40 copies of each device group, which put MD at 0.65 to 0.76% and the NMOS pair at 0.28 to 0.36% (block runs of run M). Forty copies carry about 11% uncertainty of their own, and this set reads on the low side of the transistor samples (design notes, Model).
 
 No testbench runs a clock other than 1 MHz or runs without the reference current.

@@ -132,7 +132,7 @@ The row full_scale_spread holds the mean plus and minus three sigma of code 7's 
 
 With MD at 30 uA the quiescent current rises by 20 uA to about 53.4 uA at tt (codes bench, extracted core), inside the specification's 60 uA but past the plan's 40 uA budget. MD's own share is about 1.0% one sigma at the slow corner (1.71% divided by the square root of three), over the plan's 0.8% split, and the total stays near the 1.1% budget because the pair fell to about 0.4%. A block run of 60 copies at ss, -20 C gave the pair 0.62% one sigma at L = 8 um with the old ten-finger sink and 0.42% at L = 12 um with thirty fingers.
 
-The 40 mismatch samples of the full-scale bench on the extracted core (`signoff sim signoff/hoist_stim.toml fullscale --samples 40 --corner CORNER`, 2026-12-21) gave:
+The 40 mismatch samples of the full-scale bench on the extracted core (`signoff sim signoff/hoist_stim.toml fullscale --samples 40 --corner CORNER`, 2026-12-21, and the same figures in the sign-off run of the `.ci/run` of commit e394b9f) gave:
 
 | corner | one sigma | mean minus three sigma | mean plus three sigma | limit |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The row pulse_charge holds the terminal current from the STIM edge to 3 us after
 2. The M2 gate pull-up matched to its pull-down. The switch-on transient of `make size`, extended with the units turned off 3 us later and iarr probed, gave the 50% points of the unit current 4.54 ns (tt), 5.13 ns (ss) and 4.09 ns (ff) after the input edge at turn-on and 4.57, 5.25 and 4.20 ns at turn-off, with the 1 um pull-up (schematic). The two edges already match within 0.12 ns, and pull-ups of 2, 3 and 4 um moved the difference by less than 0.1 ns. The pull-up stays at 1 um. The difference in the earlier review figures came from iarr's charge, which remedy 1 now delivers.
 3. A vbp decoupling of PMOS gate capacitors (eighteen 10 um by 10 um devices, about 5.4 pF, gate on vbp and the rest on VDDA) in place of the MIM. With MD at 30 uA, `make size` then wanted shares of 2.73% (ss), 3.20% (tt) and 3.91% (ff) of MD, against 2.18%, 2.54% and 3.13% with the MIM, and landed vbp at +2.2 mV (ss) and -2.7 mV (ff) against +2.0 mV and -2.5 mV. The shares did not close up, since the spread comes from temperature (see above), so the MIM stays.
 
-The full-scale change then did the rest. MD at 30 uA recovers vbp three times as fast, and the charge that a landing error costs the output falls by the same factor. The codes bench on the extracted core (`signoff sim signoff/hoist_stim.toml codes --corner CORNER --at code=1,4,7`, 2026-12-21) gave:
+The full-scale change then did the rest. MD at 30 uA recovers vbp three times as fast, and the charge that a landing error costs the output falls by the same factor. The codes bench on the extracted core (`signoff sim signoff/hoist_stim.toml codes --corner CORNER --at code=1,4,7`, 2026-12-21, and the same figures in the sign-off run of the `.ci/run` of commit e394b9f) gave:
 
 | corner | code 1 | code 4 | code 7 | vbp landing, code 7 |
 |---|---|---|---|---|
@@ -211,13 +211,13 @@ The core is extracted with resistance (`parasitics = "rc"`). Seven units on the 
 
 ### Results
 
-The row, from the extracted layout with resistance, in `signoff run signoff/hoist_core.toml` (SIGNOFF PASS, 66 s on this machine, DRC clean in the KLayout deck and Magic's full rules, LVS matched on 130 devices and 26 ports, the planted fault caught by LVS):
+The row, from the extracted layout with resistance, in `signoff run signoff/hoist_core.toml` of the `.ci/run` of commit 284cb8e (SIGNOFF PASS, DRC clean in the KLayout deck and Magic's full rules, LVS matched on 134 devices and 26 ports, the planted fault caught by LVS):
 
 | corner | worst unit against the mean (limit 0.5%) | mean unit current | total, 7 units |
 |---|---|---|---|
-| tt, 3.3 V, 27 C | 0.0018% | 50.40 uA | 352.9 uA |
-| slow (ss, 3.0 V, -20 C, high R and C) | 0.0035% | 50.17 uA | 351.3 uA |
-| fast (ff, 3.6 V, 85 C, low R and C) | 0.0031% | 50.61 uA | 354.3 uA |
+| tt, 3.3 V, 27 C | 0.0020% | 50.26 uA | 351.9 uA |
+| slow (ss, 3.0 V, -20 C, high R and C) | 0.0021% | 50.10 uA | 350.8 uA |
+| fast (ff, 3.6 V, 85 C, low R and C) | 0.0017% | 50.39 uA | 352.8 uA |
 
 The planted fault `tests/faults/md_cascode_gate_line.patch` drops MD's cascode gates on the gate line of unit 6, one line below vbcd, and LVS reports that port vbcd lacks three gates.
 
@@ -248,6 +248,8 @@ The machine of the later runs is slower. The codes deck at tt, code 1, took 180 
 | fullscale, operating points | | 120 | about 3 min |
 
 That run took 288.6 CPU-minutes of user time and 57.3 minutes on 8 cores, past the 200 CPU-minutes that keep CI within 120 minutes on two cores. Three benches were shortened where no row needs the length. The linearity bench now drives the mirror, the core and the output switch with their shifter outputs held by sources, as the full-scale bench does, so it runs without the clock (40 samples in 2.5 CPU-minutes, INL 0.027 LSB and DNL 0.020 LSB at most, against 0.026 and 0.019 LSB from the whole DAC in that run). The guard benches stop the clock or VDD 5 us into STIM instead of 20 us (trip 7.20 us and 6.69 us at slow against 7.20 us and 6.69 us). The stim bench ends 10 us into the short instead of at its end. The short only has to close and stay closed there, its length is the logic bench's to hold, and every further clock of it cost the run about 190 time points.
+
+With these, a whole `.ci/run` on a clean clone of commit e394b9f with an empty HOME and a read-only copy of the shared folder took 2466 s (41.1 minutes) and 195.4 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-21). hoist_core ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN, with only terminal_charge failing. Its sign-off rows took 1807 s of wall time and the three faults 410 s. The new parts of this change cost about 3 CPU-minutes for the 120 full-scale samples, three codes runs of code 7 (about 6.6 CPU-minutes each) and a model bench whose mismatch decks take about 50 s a corner. A run between these two, on commit 716e540, was stopped once its full-scale samples showed that they ran at tt alone, since a row with samples and no corners list runs at the typical corner only. The row now names its three corners.
 
 ## CI time with the extracted core
 
@@ -287,7 +289,7 @@ With MD at 30 uA the vbp time constant fell from about 120 ns to 42 ns, and the 
 
 The one-sigma figures come from 40 copies of each device group, so each carries about 11% statistical uncertainty of its own. This set of draws puts MD at 0.65 to 0.76%, below the 0.96 to 1.04% that a first run with other seeds gave and below the 1.71% divided by the square root of three that the old single finger implies. The 40 full-scale samples of the transistor bench (Full scale over mismatch) read 0.94 to 1.11%, so the model record below is on the low side of what the transistors show.
 
-The model's landing at every code is the row that the planted fault vbp_decoupling_mf moves. With the vbp decoupling multiplied by MF, which the kit's MIM ignores, vbp has a third of its capacitor, the same pre-bias lift and the same kick charge. On the design with MD at 10 uA this landed vbp at -7.9 mV at slow and -18.2 mV at fast, code 7 (fit on a copy of the netlist with the fault, outside signoff). The sign-off run reruns the model bench with the fault at every corner and needs the landing row to fail.
+The model's landing at every code is the row that the planted fault vbp_decoupling_mf moves. With the vbp decoupling multiplied by MF, which the kit's MIM ignores, vbp has a third of its capacitor, the same pre-bias lift and the same kick charge. On the design with MD at 10 uA this landed vbp at -7.9 mV at slow and -18.2 mV at fast, code 7 (fit on a copy of the netlist with the fault, outside signoff). The sign-off run reruns the model bench with the fault at every corner and needs the landing row to fail. In the `.ci/run` of commit e394b9f the fault moved the model's landing to -9.41 mV at fast, past 5 mV at two of the three corners, and was caught.
 
 ### Failures met while building the model
 
