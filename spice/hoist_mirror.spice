@@ -2,7 +2,7 @@
 .subckt hoist_mirror vdda vss iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2
 
 * NMOS input diode and sinks, in 1 uA fingers
-Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 8 um for matching and VDS error
+Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 12 um for matching and VDS error
 Xn0_1 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_2 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_3 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
@@ -70,7 +70,7 @@ Xn4_9 vbcd iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*
 Xn3 ibg iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ 1 uA, same finger so the ratio holds at every corner
 
 * vbc replica: two M1 fingers in triode under a crowded M2 copy
-Xb1a xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ twice MD at 10 uA, about 60 mV source-drain
+Xb1a xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58} $ two unit fingers at 10 uA, about 60 mV source-drain
 Xb1b xb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={md_w} L={m1_l} ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}
 Xb2 vbc vbc xb vdda sky130_fd_pr__pfet_g5v0d10v5 W={mb2_w} L={m2_l} ad={mb2_w*0.29} as={mb2_w*0.29} pd={2*mb2_w+0.58} ps={2*mb2_w+0.58} $ narrow, its extra VSG sets M1's headroom
 
