@@ -110,7 +110,7 @@ A plate that falls from VDDA to a quiet copy of vbc would track the gates' charg
 
 The corners want different shares, now 1.88% of MD at tt, 1.65% at ss and 2.21% at ff (`make size`, header of `spice/hoist_sizes.spice`). With the vbc step held near the same value at every corner (one capacitor size per corner, in the same transient) they still differed as much, so the spread comes from the kick against the lift and not from the vbc remedy. The share in the middle, 1.94% of MD, lands vbp at +0.81 mV (tt), +3.13 mV (slow) and -4.46 mV (fast) in the stim bench on the extracted core (last `signoff run signoff/hoist_stim.toml`), and within 2.6 mV at codes 1 and 4. The transient and the extracted core still differ by up to 1.8 mV at the fast corner. With the segments swapped (one share switched by bit 2, four by bit 0), the codes bench read -12.1 to +10.3 mV at every corner and both codes in a whole sign-off run, and the planted fault prebias_segments_swapped keeps that case. It reruns six codes transients, so it runs only at a release (`release = true`).
 
-With MD at three fingers and 30 uA (Full scale over mismatch) the corners want 2.54% (tt), 2.18% (ss) and 3.13% (ff) of MD's three fingers, and the centred share is 2.66%, which the transient lands at +0.5 mV (tt), +2.0 mV (ss) and -2.5 mV (ff).
+The wire loads typed into `tools/size.py` are still those of the 41-column core. The core with MD's three fingers has two more columns and was not extracted for them again, so the transient carries MD's three X nodes with the old totals. With MD at three fingers and 30 uA (Full scale over mismatch) the corners want 2.54% (tt), 2.18% (ss) and 3.13% (ff) of MD's three fingers, and the centred share is 2.66%, which the transient lands at +0.5 mV (tt), +2.0 mV (ss) and -2.5 mV (ff).
 
 ### Terminal charge, not met
 
