@@ -1,4 +1,4 @@
-HOIST-stim stim bench: whole DAC with its sequencer, setup, 100 us stimulation, gap and the first 10 us of short
+HOIST-stim stim bench: whole DAC with its sequencer, setup, 100 us stimulation, gap and short
 .include spice/hoist_sizes.spice
 .include spice/hoist_ls.spice
 .include spice/hoist_guard.spice
@@ -28,7 +28,7 @@ Vmload load_m 0 0
 .save i(vmload) i(vterm) i(vmref) i(vdda) i(vddd)
 
 .control
-tran 10n 143u 0 100n
+tran 10n 234u 0 100n
 let iload = i(vmload)
 let iterm = i(vterm)
 let iref = i(vmref)

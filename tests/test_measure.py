@@ -252,12 +252,12 @@ def break_stim_level(columns, marks):
 
 
 def break_off_after_stop(columns, marks):
-    columns["iload"] += pulse(columns["time"], marks["short_start"] + 5 * US,
-                              marks["short_start"] + 6 * US, -3 * UA)
+    columns["iload"] += pulse(columns["time"], marks["short_start"] + 10 * US,
+                              marks["short_start"] + 11 * US, -3 * UA)
 
 
 def break_short_closed(columns, marks):
-    dip = pulse(columns["time"], marks["short_start"] + 5 * US, marks["short_start"] + 6 * US, 1)
+    dip = pulse(columns["time"], marks["short_start"] + 40 * US, marks["short_start"] + 41 * US, 1)
     columns["shortgate"] = np.where(dip > 0, 2.9, columns["shortgate"])
 
 
@@ -301,7 +301,7 @@ def test_codes_scale_with_the_code(tmp_path):
 
 @pytest.mark.parametrize("changes, message", [
     ({"start_edge": 2}, "does not cover the idle window"),
-    ({"end": 68 * US}, "does not cover the off after stop window"),
+    ({"end": 120 * US}, "does not cover the off after stop window"),
     ({"stop": False}, "no stop edge"),
 ])
 def test_stim_uncovered_or_missing_events(changes, message):

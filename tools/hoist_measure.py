@@ -260,15 +260,10 @@ LANDING_START = 20e-9
 LANDING_END = 2 * MICRO
 CODES_OFF_START = 2 * MICRO
 CODES_OFF_END = 4 * MICRO
-SHORT_CHECKED = 10 * MICRO
 
 
 def stim_figures(wave):
-    """Figures of one pulse through the gap and the first 10 us of the short (stim bench).
-
-    The short only has to close and stay closed, and each further clock of it costs the run about
-    190 time points, so the run ends SHORT_CHECKED into the short. The logic bench holds its length.
-    """
+    """Figures of one whole pulse, through the end of the short (stim bench)."""
     wave.require(STIM_COLUMNS)
     time, iload = wave.time, wave["iload"]
     pulse = PulseTiming(wave)
@@ -280,10 +275,9 @@ def stim_figures(wave):
     figures["iq_off_ua"] = max(figures["iq_idle_ua"], figures["iq_setup_ua"], figures["iq_gap_ua"])
 
     # Gap and short
-    short_end = pulse.short_start + SHORT_CHECKED
-    _, off_load = window(time, iload, pulse.es + 2 * MICRO, short_end, "off after stop")
+    _, off_load = window(time, iload, pulse.es + 2 * MICRO, pulse.short_end, "off after stop")
     _, gate_margin = window(time, wave["shortgate"] - wave["vdda"] + SHORT_GATE_MARGIN,
-                            pulse.short_start + 0.2 * MICRO, short_end - 0.2 * MICRO, "short")
+                            pulse.short_start + 0.2 * MICRO, pulse.short_end - 0.2 * MICRO, "short")
     checks["off_after_stop"] = np.max(np.abs(off_load)) <= OFF_CURRENT
     checks["short_closed"] = np.min(gate_margin) >= 0
     return with_checks(figures, checks)

@@ -86,7 +86,7 @@ Full scale holds 5% over mismatch at every corner. MD runs at 30 uA as three uni
 
 The project needs the tools of the `chip` machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy (and matplotlib for `make records` and `make plots`), and **signoff**, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
 
-Set up and run the main job, a pulse at the typical corner through the first 10 us of its short (about 10 minutes):
+Set up and run the main job, a whole pulse at the typical corner (about 16 minutes on the machine of the last runs):
 
 ```
 make tables size rtl && make bench CORNER=tt VDDA=3.3 TEMP=27 CODE=7

@@ -104,7 +104,7 @@ SETUP lasts 17 clocks with pre at the code. shtn rises on the last SETUP clock (
 
 If no stop arrives, the timeout ends STIM at E17 + 1024. The units turn off on that edge and oen one clock later, then the short closes one clock after oen opens (a gap of two clocks), SHORT lasts 1024 clocks, and tmo stays high until the next start is taken. A stop during SETUP goes to SHORT for 100 clocks without stimulating.
 
-As an example, the stim testbench runs a 1 MHz clock with the start taken at 5.5 us. STIM starts at 22.5 us, stop is seen at 122.5 us (N = 100), oen opens at 123.5 us and SHORT runs from 132.5 us to 232.5 us. The testbench ends 10 us into SHORT.
+As an example, the stim testbench runs a 1 MHz clock with the start taken at 5.5 us. STIM starts at 22.5 us, stop is seen at 122.5 us (N = 100), oen opens at 123.5 us and SHORT runs from 132.5 us to 232.5 us.
 
 ## Electrical characteristics
 

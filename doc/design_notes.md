@@ -247,9 +247,11 @@ The machine of the later runs is slower. The codes deck at tt, code 1, took 180 
 | balance, code 7 | 153 us | 1 | 17 min |
 | fullscale, operating points | | 120 | about 3 min |
 
-That run took 288.6 CPU-minutes of user time and 57.3 minutes on 8 cores, past the 200 CPU-minutes that keep CI within 120 minutes on two cores. Three benches were shortened where no row needs the length. The linearity bench now drives the mirror, the core and the output switch with their shifter outputs held by sources, as the full-scale bench does, so it runs without the clock (40 samples in 2.5 CPU-minutes, INL 0.027 LSB and DNL 0.020 LSB at most, against 0.026 and 0.019 LSB from the whole DAC in that run). The guard benches stop the clock or VDD 5 us into STIM instead of 20 us (trip 7.20 us and 6.69 us at slow against 7.20 us and 6.69 us). The stim bench ends 10 us into the short instead of at its end. The short only has to close and stay closed there, its length is the logic bench's to hold, and every further clock of it cost the run about 190 time points.
+That run took 288.6 CPU-minutes of user time and 57.3 minutes on 8 cores, past the 200 CPU-minutes that keep CI within 120 minutes on two cores. Two benches were shortened where no row needs the length. The linearity bench now drives the mirror, the core and the output switch with their shifter outputs held by sources, as the full-scale bench does, so it runs without the clock (40 samples in 2.5 CPU-minutes, INL 0.027 LSB and DNL 0.020 LSB at most, against 0.026 and 0.019 LSB from the whole DAC in that run). The guard benches stop the clock or VDD 5 us into STIM instead of 20 us (trip 7.20 us and 6.69 us at slow against 7.20 us and 6.69 us).
 
-With these, a whole `.ci/run` on a clean clone of commit e394b9f with an empty HOME and a read-only copy of the shared folder took 2466 s (41.1 minutes) and 195.4 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-21). hoist_core ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN, with only terminal_charge failing. Its sign-off rows took 1807 s of wall time and the three faults 410 s. The new parts of this change cost about 3 CPU-minutes for the 120 full-scale samples, three codes runs of code 7 (about 6.6 CPU-minutes each) and a model bench whose mismatch decks take about 50 s a corner. A run between these two, on commit 716e540, was stopped once its full-scale samples showed that they ran at tt alone, since a row with samples and no corners list runs at the typical corner only. The row now names its three corners.
+With these and a stim bench that ended 10 us into the short, a whole `.ci/run` on a clean clone of commit e394b9f with an empty HOME and a read-only copy of the shared folder took 2466 s (41.1 minutes) and 195.4 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-21). hoist_core ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN, with only terminal_charge failing. Its sign-off rows took 1807 s of wall time and the three faults 410 s. The new parts of this change cost about 3 CPU-minutes for the 120 full-scale samples, three codes runs of code 7 (about 6.6 CPU-minutes each) and a model bench whose mismatch decks take about 50 s a corner. A run between these two, on commit 716e540, was stopped once its full-scale samples showed that they ran at tt alone, since a row with samples and no corners list runs at the typical corner only. The row now names its three corners.
+
+The stim bench was then put back to its whole short, because cutting it there narrowed what the function row checks (the short closed and no load current through all 100 clocks of SHORT). The function figures of the shortened and the whole run were the same (0 errors at every corner), and every other stim figure comes from before the short. That adds back about 32 CPU-minutes, so CI is expected near 227 CPU-minutes on this machine, over the 200 CPU-minute aim, and was not run again whole after that change. The stim deck, its measurement and their tests are those of commit 284cb8e, whose whole `.ci/run` passed with them.
 
 ## CI time with the extracted core
 
