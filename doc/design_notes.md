@@ -251,7 +251,7 @@ That run took 288.6 CPU-minutes of user time and 57.3 minutes on 8 cores, past t
 
 With these and a stim bench that ended 10 us into the short, a whole `.ci/run` on a clean clone of commit e394b9f with an empty HOME and a read-only copy of the shared folder took 2466 s (41.1 minutes) and 195.4 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-21). hoist_core ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN, with only terminal_charge failing. Its sign-off rows took 1807 s of wall time and the three faults 410 s. The new parts of this change cost about 3 CPU-minutes for the 120 full-scale samples, three codes runs of code 7 (about 6.6 CPU-minutes each) and a model bench whose mismatch decks take about 50 s a corner. A run between these two, on commit 716e540, was stopped once its full-scale samples showed that they ran at tt alone, since a row with samples and no corners list runs at the typical corner only. The row now names its three corners.
 
-The stim bench was then put back to its whole short, because cutting it there narrowed what the function row checks (the short closed and no load current through all 100 clocks of SHORT). The function figures of the shortened and the whole run were the same (0 errors at every corner), and every other stim figure comes from before the short. That adds back about 32 CPU-minutes, so CI is expected near 227 CPU-minutes on this machine, over the 200 CPU-minute aim, and was not run again whole after that change. The stim deck, its measurement and their tests are those of commit 284cb8e, whose whole `.ci/run` passed with them.
+The stim bench was then put back to its whole short, because cutting it there narrowed what the function row checks (the short closed and no load current through all 100 clocks of SHORT). The function figures of the shortened and the whole run were the same (0 errors at every corner), and every other stim figure comes from before the short. The stim deck, its measurement and their tests are again those of commit 284cb8e. A whole `.ci/run` on a clean clone of commit cc747ce, with an empty HOME and a read-only copy of the shared folder, then took 2076 s (34.6 minutes) and 171.2 CPU-minutes of user time on 8 cores (2026-12-21), with hoist_core SIGNOFF PASS and hoist_stim SIGNOFF OPEN, only terminal_charge failing. It used less CPU than the run of e394b9f although its stim runs are longer, so the machine's load moves these figures by tens of CPU-minutes.
 
 ## CI time with the extracted core
 
