@@ -8,7 +8,11 @@ TEMP ?= 27
 CODE ?= 7
 BENCH_DIR = build/bench/$(CORNER)_$(VDDA)V_$(TEMP)C_code$(CODE)
 
-.PHONY: all tables size rtl bench crossings test signoff layout flow model records plots clean
+.PHONY: all tables size rtl gds extract bench crossings test signoff layout flow model records plots clean
+
+# every drawn block, and the ones that the whole-circuit rows simulate extracted
+BLOCKS = $(patsubst layout/%.tcl,%,$(wildcard layout/hoist_*.tcl))
+GDS = $(BLOCKS:%=build/layout/%.gds)
 
 all: size rtl
 
@@ -24,9 +28,13 @@ build/hoist_seq.vvp: rtl/hoist_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-bench: rtl
+# the drawn blocks as signoff extracts them for the whole-circuit rows (capacitance)
+extract: gds
+	signoff extract signoff/hoist_stim.toml $(BLOCKS)
+
+bench: rtl extract
 	$(PYTHON) tools/run_deck.py benches/stim.sp --process $(CORNER) --vdda $(VDDA) --vddd $(VDDD) \
-		--temp $(TEMP) --param code=$(CODE) --out $(BENCH_DIR) --post stim
+		--temp $(TEMP) --param code=$(CODE) --extracted build/extracted --out $(BENCH_DIR) --post stim
 
 crossings: rtl
 	$(PYTHON) tools/crossings.py
@@ -38,15 +46,20 @@ test:
 signoff: rtl
 	signoff run signoff/hoist_stim.toml
 
-layout: build/layout/hoist_core.gds doc/hoist_core.png
-	signoff run signoff/hoist_core.toml
+gds: $(GDS)
 
-# Magic's device generators draw the core from the sizes of this run
-build/layout/hoist_core.gds: layout/hoist_core.tcl spice/hoist_sizes.spice
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hoist_core.tcl
+layout: gds doc/blocks.png
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
-doc/hoist_core.png: build/layout/hoist_core.gds layout/plot_core.py
-	$(KLAYOUT_PYTHON) layout/plot_core.py $< $@
+# Magic's device generators draw each block from the sizes of this run
+# Magic goes on past a Tcl error, so the old layout is removed first and a missing one fails.
+build/layout/%.gds: layout/%.tcl spice/%.spice spice/hoist_sizes.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
+	test -s $@
+
+doc/blocks.png: $(GDS) layout/plot_blocks.py
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py $(GDS) --out $@
 
 flow:
 	bash flow/run.sh
@@ -55,7 +68,7 @@ flow:
 # compared with the transistors. The parameters stay in build/model for the records.
 MODEL_RUNS = build/model/signoff/spec/model
 
-model: rtl build/layout/hoist_core.gds
+model: rtl gds
 	signoff sim signoff/hoist_stim.toml model --out build/model/signoff -j 3
 	$(PYTHON) model/hoist_model.py $(MODEL_RUNS)
 

@@ -11,6 +11,7 @@ HOIST-stim balance bench: 20 us of stimulation into 100 nF in series with the lo
 .include benches/hoist_seq_io.inc
 .include benches/hoist_pulse.inc
 .option num_threads=1
+.option klu
 .param code=7
 
 * stop raised for the edge at 42.5 us, 20 clocks of stimulation, short from 52.5 us to 152.5 us

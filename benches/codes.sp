@@ -11,6 +11,7 @@ HOIST-stim codes bench: the stim pulse at codes 1, 4 and 7, 20 us of stimulation
 .include benches/hoist_seq_io.inc
 .include benches/hoist_pulse.inc
 .option num_threads=1
+.option klu
 .param code=4
 
 * stop raised for the edge at 42.5 us, 20 clocks of stimulation

@@ -9,6 +9,7 @@ HOIST-stim compliance bench: code 7, output swept from 0 V to VDDA - 0.7 V throu
 .include spice/hoist_core.spice
 .include spice/hoist_dac.spice
 .option num_threads=1
+.option klu
 .param ramp_start=10u ramp_end=50u
 
 * supplies and reference as in the stim bench

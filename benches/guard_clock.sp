@@ -10,6 +10,7 @@ HOIST-stim guard bench: clock stopped 5 us into stimulation
 .include spice/hoist_dac.spice
 .include benches/hoist_seq_io.inc
 .option num_threads=1
+.option klu
 .param code=7
 
 * supplies, 1 ohm source resistance, ramped at power-up

@@ -9,6 +9,7 @@ HOIST-stim guard bench: VDDA ramped with VDD at 0 V, reference present, no clock
 .include spice/hoist_core.spice
 .include spice/hoist_dac.spice
 .option num_threads=1
+.option klu
 
 * VDDA ramps over 10 us, VDD stays at 0 V
 Vdda vdda_src 0 pwl(0 0 10u {vdd})

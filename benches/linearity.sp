@@ -6,6 +6,7 @@ HOIST-stim linearity bench: mirror, core and output switch in stimulation, outpu
 .include spice/hoist_outsw.spice
 .include spice/hoist_core.spice
 .option num_threads=1
+.option klu
 .param settle=8u step=3u
 
 * The shifter outputs are driven by sources, as in the full-scale bench: without the clock the

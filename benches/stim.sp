@@ -11,6 +11,7 @@ HOIST-stim stim bench: whole DAC with its sequencer, setup, 100 us stimulation, 
 .include benches/hoist_seq_io.inc
 .include benches/hoist_pulse.inc
 .option num_threads=1
+.option klu
 .param code=7
 
 * stop raised for the edge at 122.5 us, 100 clocks of stimulation

@@ -382,7 +382,7 @@ def plot_supply(supply, inputs):
     vdda_axes.set_title("against VDDA")
     temp_axes.set_xlabel("temperature (C)")
     temp_axes.set_title("against temperature")
-    figure.suptitle(f"Full scale in DC runs of the extracted core, stretch {stretch:g} % dashed")
+    figure.suptitle(f"Full scale in DC runs of the extracted blocks, stretch {stretch:g} % dashed")
     save(figure, "supply_temperature.png")
 
 
@@ -440,15 +440,19 @@ def document(inputs, mismatch, turn_on, supply, run_date, seconds):
                     f"{supply[corner]['corner_nominal_pct']:+.3f} %", f"{1e6 * inputs[corner]['model'].reference:.3f} uA",
                     f"{mismatch[corner]['systematic']:+.3f} %"] for corner in CORNERS]
 
+    copies = inputs[CORNERS[0]]["model"].mismatch
+    copies_text = (f"{copies.get('copies', 0)} separate copies of a unit and of the NMOS pair, and "
+                   f"{copies.get('md_copies', copies.get('copies', 0))} of MD with its cascodes, each with its own draw")
+
     return f"""<!-- Written by `make records` (model/records.py, needs matplotlib). Edit the script, not this file. -->
 # Model records
 
-These are the HOIST-stim records that take too long for CI. They were made by `make records` on {run_date}, a run of {seconds:.0f} s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner ({', '.join(fitted)}). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
+These are the HOIST-stim records that take too long for CI. They were made by `make records` on {run_date}, a run of {seconds:.0f} s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner ({', '.join(fitted)}). The last comes from DC block runs of the extracted blocks that `make records` writes and runs itself under `build/records/`. Every analog block is simulated as extracted from its layout.
 
 {table(['corner', 'process', 'VDDA', 'VDD', 'temperature'], conditions)}
 ## Full scale over mismatch
 
-Each corner has {DRAWS:,} dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed {SEED} at every corner, so a draw is the same die at each corner). The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within {FULL_SCALE_BOUNDS[0]:g} % (stretch {FULL_SCALE_BOUNDS[1]:g} %), and the random budget is {RANDOM_BUDGET:g} % one sigma. The systematic column is the model without mismatch.
+Each corner has {DRAWS:,} dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed {SEED} at every corner, so a draw is the same die at each corner). Those errors come from the model bench's mismatch block runs: {copies_text}. The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within {FULL_SCALE_BOUNDS[0]:g} % (stretch {FULL_SCALE_BOUNDS[1]:g} %), and the random budget is {RANDOM_BUDGET:g} % one sigma. The systematic column is the model without mismatch.
 
 {table(['corner', 'reference', 'systematic', 'mean', 'one sigma', 'within 5 %', 'within 2 %', 'worst draw'], full_scale_rows)}
 ![Full-scale error over mismatch at each corner](full_scale.png)
@@ -469,7 +473,7 @@ This is the model's turn-on at each code with the pre-bias in use, into 5 kOhm p
 
 ## Full scale against VDDA and temperature
 
-Each corner's process is run in DC on the extracted core with the mirror, output switch and the twelve level shifters set to STIM at code 7, a 10 uA reference whose rail follows VDDA, and the 5 kOhm load. VDDA is swept from {VDDA_SWEEP[0]:.1f} to {VDDA_SWEEP[1]:.1f} V in {1e3 * VDDA_SWEEP[2]:g} mV steps at the corner's temperature, and the temperature from {TEMP_SWEEP[0]:g} to {TEMP_SWEEP[1]:g} C in {TEMP_SWEEP[2]:g} C steps at the corner's VDDA. The error is the array current at code 7 against 35 times the reference current that enters iref at the same point, which includes the bench source's 50 MOhm, and the span is its full range over the sweep.
+Each corner's process is run in DC on the extracted core, mirror, output switch and twelve level shifters, set to STIM at code 7, a 10 uA reference whose rail follows VDDA, and the 5 kOhm load. VDDA is swept from {VDDA_SWEEP[0]:.1f} to {VDDA_SWEEP[1]:.1f} V in {1e3 * VDDA_SWEEP[2]:g} mV steps at the corner's temperature, and the temperature from {TEMP_SWEEP[0]:g} to {TEMP_SWEEP[1]:g} C in {TEMP_SWEEP[2]:g} C steps at the corner's VDDA. The error is the array current at code 7 against 35 times the reference current that enters iref at the same point, which includes the bench source's 50 MOhm, and the span is its full range over the sweep.
 
 {table(['corner', 'temperature', 'VDDA 3.0 V', '3.3 V', '3.6 V', 'span'], vdda_rows)}
 {table(['corner', 'VDDA', '-20 C', '25 C', '85 C', 'span'], temp_rows)}

@@ -23,7 +23,10 @@ Xls_shtn vdda vddd vss shtn force shtn_h shtn_hb hoist_ls
 * The clock shifter is never forced, so the guard always sees the clock.
 Xls_clk vdda vddd vss clk vss clk_h clk_hb hoist_ls
 
-* wire estimates on the shifter outputs and the force net
+* wire estimates of the routes between the blocks and to the pad
+Cw_iout iout vss 100f
+Cw_vbp vbp vss 50f
+Cw_vbc vbc vss 50f
 Cw_force force vss 100f
 Cw_on0 on_h0 vss 30f
 Cw_on1 on_h1 vss 30f

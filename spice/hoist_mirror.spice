@@ -2,7 +2,7 @@
 .subckt hoist_mirror vdda vss iref vbp vbc vbcd ibg pre_h0 pre_h1 pre_h2
 
 * NMOS input diode and sinks, in 1 uA fingers
-Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 12 um for matching and VDS error
+Xn0_0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58} $ input diode, L = 20 um: sinks up to 1.4 V higher stay within 0.5% of the ratio
 Xn0_1 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_2 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
 Xn0_3 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 W={mn_f} L={mn_l} ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}
@@ -90,9 +90,6 @@ Xq2 vbc pre_h2 sky130_fd_pr__cap_mim_m3_1 W={cq_side} L={cq_side} m=4 $ four sha
 * decoupling to VDDA, the rail both gates are referred to
 Xcbp vbp vdda sky130_fd_pr__cap_mim_m3_1 W={cbp_side} L={cbp_side} m={cbp_mf} $ 5.4 pF, vbp time constant near 100 ns
 Xcbc vbc vdda sky130_fd_pr__cap_mim_m3_1 W={cbc_side} L={cbc_side} m={cbc_mf} $ 5.4 pF against the M2 gate step
-Xcbcd vbcd vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF, quiet node, filtering only
+Xcbcd vbcd vdda sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ 0.8 pF, quiet node, filtering only
 
-* wire estimates
-Cw_vbp vbp vss 50f
-Cw_vbc vbc vss 50f
 .ends hoist_mirror

@@ -103,3 +103,39 @@ def test_pre_bias_share_below_the_minimum_width_fails():
     sizes = {"md_w": 20.0, "mdc_w": 10.0, "m1_l": 2.0, "m2_l": 1.0}
     with pytest.raises(SystemExit, match="minimum"):
         size.pre_bias_share(sizes, 0.003)
+
+
+# share redrawn in an extracted core
+EXTRACTED_CORE = """* core, extracted
+.subckt hoist_core vdda vbp
+X1 vdda vbp a vdda sky130_fd_pr__pfet_g5v0d10v5 ad=0.986 pd=7.38 as=0.986 ps=7.38 w=3.4 l=4
+X2 vdda vdda vdda vdda sky130_fd_pr__pfet_g5v0d10v5 ad=0.986 pd=7.38 as=0 ps=0 w=3.4 l=4
+X3 vdda vbp b vdda sky130_fd_pr__pfet_g5v0d10v5 ad=6.1915 pd=43.28 as=6.1915 ps=43.28 w=21.35 l=2
+X4 b vbp c vdda sky130_fd_pr__pfet_g5v0d10v5 ad=0.99 pd=7.4 as=0.99 ps=7.4 w=3.4 l=1
+C1 vbp vdda 1e-15
+.ends hoist_core
+"""
+
+
+def test_redraw_share_scales_only_share_devices():
+    text = size.redraw_share(EXTRACTED_CORE, {"share_w": 3.4, "share_l": 4.0}, {"share_w": 6.8})
+    lines = text.splitlines()
+    assert lines[2].endswith("ad=1.972 pd=14.18 as=1.972 ps=14.18 w=6.8 l=4")
+    # an unconnected side keeps its zero area and perimeter
+    assert lines[3].endswith("ad=1.972 pd=14.18 as=0 ps=0 w=6.8 l=4")
+    # a unit finger and a device of the share's width at another length stay as drawn
+    assert lines[4] == EXTRACTED_CORE.splitlines()[4]
+    assert lines[5] == EXTRACTED_CORE.splitlines()[5]
+    assert lines[6] == "C1 vbp vdda 1e-15"
+
+
+def test_redraw_share_fails_without_share_devices():
+    with pytest.raises(SystemExit):
+        size.redraw_share(EXTRACTED_CORE, {"share_w": 2.5, "share_l": 4.0}, {"share_w": 5.0})
+
+
+def test_committed_reads_params(tmp_path):
+    path = tmp_path / "sizes.spice"
+    path.write_text("* header\n.param m1_l = 2.0\n.param cbp_mf = 3\n")
+    assert size.committed(path) == {"m1_l": 2.0, "cbp_mf": 3.0}
+    assert size.committed(tmp_path / "none.spice") == {}

@@ -33,6 +33,8 @@ HELD = ((0, False), (1, False), (1, True))
 MISMATCH_COPIES = 40
 # ngspice's parse time grows faster than the instance count, so the copies run in decks of ten
 MISMATCH_CHUNK = 10
+MD_COPIES = 400
+MD_CHUNK = 60
 PARALLEL = 2
 
 
@@ -53,6 +55,7 @@ def preamble(title, env):
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
+.option klu
 Vdda vdda 0 {env['vdda']}
 Vddd vddd 0 {env['vddd']}
 """
@@ -221,40 +224,45 @@ Vhd vbcd 0 dc {stim['vbcd']}
 {entry_run("held.dat", ["v(term)", "i(vterm)", "i(viarr)", "i(vhp)", "i(vhc)"])}"""
 
 
-def mismatch_deck(env, copies, seed):
+def mismatch_deck(env, copies, seed, groups=("unit", "md", "pair")):
     """Separate copies of a unit, of MD with its cascodes, and of the NMOS pair, each with its own draw.
 
     The first seed option of a deck is the one ngspice uses, so each chunk's own seed goes ahead of
-    the header's."""
+    the header's. The probes are echoed group by group, in the order of groups."""
     stim = env["stim"][7]
     lines = []
+    probes = {"unit": [], "md": [], "pair": []}
     for copy in copies:
-        for finger in range(5):
-            node = f"u{copy}_{finger}"
-            lines.append(f"Xu1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
-                         "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
-            lines.append(f"Xu2_{node} du{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
-                         "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
-        lines.append(f"Vu{copy} out du{copy} 0")
-        for finger in range(MD_FINGERS):
-            node = f"d{copy}_{finger}"
-            lines.append(f"Xd1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
-                         "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
-            lines.append(f"Xd2_{node} dd{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
-                         "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
-        lines.append(f"Vd{copy} bpd dd{copy} 0")
-        lines.append(f"Ir{copy} vdda r{copy} {REFERENCE}")
-        for finger in range(10):
-            lines.append(f"Xna{copy}_{finger} r{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
-                         "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
-        for finger in range(10 * MD_FINGERS):
-            lines.append(f"Xnb{copy}_{finger} s{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
-                         "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
-        lines.append(f"Vs{copy} bpd s{copy} 0")
-    names = [f"i(vu{copy})" for copy in copies]
-    names += [f"i(vd{copy})" for copy in copies]
-    names += [f"i(vs{copy})" for copy in copies]
-    title = f"model block run: mismatch of units, MD and the NMOS pair\n.option seed={seed}"
+        if "unit" in groups:
+            for finger in range(5):
+                node = f"u{copy}_{finger}"
+                lines.append(f"Xu1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
+                             "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
+                lines.append(f"Xu2_{node} du{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
+                             "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
+            lines.append(f"Vu{copy} out du{copy} 0")
+            probes["unit"].append(f"i(vu{copy})")
+        if "md" in groups:
+            for finger in range(MD_FINGERS):
+                node = f"d{copy}_{finger}"
+                lines.append(f"Xd1_{node} x{node} bp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 W={{md_w}} L={{m1_l}} "
+                             "ad={md_w*0.29} as={md_w*0.29} pd={2*md_w+0.58} ps={2*md_w+0.58}")
+                lines.append(f"Xd2_{node} dd{copy} bc x{node} vdda sky130_fd_pr__pfet_g5v0d10v5 W={{mdc_w}} L={{m2_l}} "
+                             "ad={mdc_w*0.29} as={mdc_w*0.29} pd={2*mdc_w+0.58} ps={2*mdc_w+0.58}")
+            lines.append(f"Vd{copy} bpd dd{copy} 0")
+            probes["md"].append(f"i(vd{copy})")
+        if "pair" in groups:
+            lines.append(f"Ir{copy} vdda r{copy} {REFERENCE}")
+            for finger in range(10):
+                lines.append(f"Xna{copy}_{finger} r{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
+                             "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
+            for finger in range(10 * MD_FINGERS):
+                lines.append(f"Xnb{copy}_{finger} s{copy} r{copy} 0 0 sky130_fd_pr__nfet_g5v0d10v5 W={{mn_f}} L={{mn_l}} "
+                             "ad={mn_f*0.29} as={mn_f*0.29} pd={2*mn_f+0.58} ps={2*mn_f+0.58}")
+            lines.append(f"Vs{copy} bpd s{copy} 0")
+            probes["pair"].append(f"i(vs{copy})")
+    names = [name for group in groups for name in probes[group]]
+    title = f"model block run: mismatch of {', '.join(groups)}\n.option seed={seed}"
     return f"""{preamble(title, env)}.param MC_MM_SWITCH=1
 Vbp bp 0 dc {stim['vbp']}
 Vbc bc 0 dc {stim['vbc']}
@@ -395,23 +403,35 @@ def held_runs(env):
     return runs
 
 
+def mismatch_chunks():
+    """(group names, copies) of each mismatch deck: every group for the first copies, then MD alone.
+
+    MD carries most of the random full-scale error and is the cheapest copy, so it gets ten times the
+    copies, which brings its one sigma within about 3.5% of its true value."""
+    chunks = [(("unit", "md", "pair"), range(first, min(first + MISMATCH_CHUNK, MISMATCH_COPIES)))
+              for first in range(0, MISMATCH_COPIES, MISMATCH_CHUNK)]
+    chunks += [(("md",), range(first, min(first + MD_CHUNK, MD_COPIES)))
+               for first in range(MISMATCH_COPIES, MD_COPIES, MD_CHUNK)]
+    return chunks
+
+
 def mismatch(env):
     base = int(os.environ.get("SIGNOFF_SEED") or 1)
-    groups = [[], [], []]
-    for first in range(0, MISMATCH_COPIES, MISMATCH_CHUNK):
-        copies = range(first, min(first + MISMATCH_CHUNK, MISMATCH_COPIES))
-        seed = base + 1000 * (first // MISMATCH_CHUNK + 1)
-        text = run_ngspice(env["dir"] / "blocks" / f"mismatch_{first}", "mismatch", mismatch_deck(env, copies, seed))
+    groups = {"unit": [], "md": [], "pair": []}
+    for index, (names, copies) in enumerate(mismatch_chunks()):
+        seed = base + 1000 * (index + 1)
+        folder = env["dir"] / "blocks" / f"mismatch_{copies[0]}"
+        text = run_ngspice(folder, "mismatch", mismatch_deck(env, copies, seed, names))
         values = echoed(text, "mismatch", 1)
-        if sorted(values) != list(range(3 * len(copies))):
+        count = len(names) * len(copies)
+        if sorted(values) != list(range(count)):
             raise BenchError("mismatch: a copy is missing from the block run")
-        currents = np.abs([values[index][0] for index in range(3 * len(copies))])
-        for group, part in zip(groups, np.split(currents, 3)):
-            group.extend(part)
-    units, md, pair = (np.array(group) for group in groups)
+        currents = np.abs([values[probe][0] for probe in range(count)])
+        for name, part in zip(names, np.split(currents, len(names))):
+            groups[name].extend(part)
     relative = lambda group: float(np.std(group, ddof=1) / np.mean(group))  # noqa: E731
-    return {"sigma_unit": relative(units), "sigma_md": relative(md), "sigma_pair": relative(pair),
-            "copies": MISMATCH_COPIES}
+    return {"sigma_unit": relative(groups["unit"]), "sigma_md": relative(groups["md"]),
+            "sigma_pair": relative(groups["pair"]), "copies": MISMATCH_COPIES, "md_copies": MD_COPIES}
 
 
 # Fit and comparison

@@ -42,7 +42,24 @@ def kit_section(process, rc):
     return lines + [f".include {combined / name}" for name in files]
 
 
-def prepare(deck_text, process, temp, params, rc="nom"):
+# children that an extracted parent carries inside its own netlist
+CHILDREN = {"hoist_core": ("hoist_array", "hoist_prebias")}
+
+
+def netlist_for(target, extracted):
+    """The include to use for a block file: its extracted netlist where there is one, none for a
+    child of an extracted block, else the file itself."""
+    if extracted is None:
+        return target
+    name = Path(target).stem
+    if (extracted / f"{name}.spice").is_file():
+        return str(extracted / f"{name}.spice")
+    if any(name in children and (extracted / f"{parent}.spice").is_file() for parent, children in CHILDREN.items()):
+        return None
+    return target
+
+
+def prepare(deck_text, process, temp, params, rc="nom", extracted=None):
     lines = deck_text.splitlines()
     title, body = lines[0], lines[1:]
 
@@ -61,6 +78,9 @@ def prepare(deck_text, process, temp, params, rc="nom"):
             target = line.split(None, 1)[1].strip().strip('"')
             if not os.path.isabs(target):
                 target = str(ROOT / target)
+            target = netlist_for(target, extracted)
+            if target is None:
+                continue
             line = f".include {target}"
         if word == ".end":
             # signoff appends its parameters last, so we do the same
@@ -81,6 +101,8 @@ def main(argv=None):
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--out", required=True)
     parser.add_argument("--post", help="bench name for tools/bench_post.py")
+    parser.add_argument("--extracted", type=Path,
+                        help="folder of extracted block netlists (signoff extract) to simulate in place of the schematics")
     args = parser.parse_args(argv)
 
     params = {"vdd": args.vdda, "vddd": args.vddd}
@@ -93,7 +115,8 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     deck = Path(args.deck).read_text()
-    (out / "run.sp").write_text(prepare(deck, args.process, args.temp, params, args.rc))
+    (out / "run.sp").write_text(prepare(deck, args.process, args.temp, params, args.rc,
+                                             args.extracted.resolve() if args.extracted else None))
 
     with open(out / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)

@@ -3,8 +3,10 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,7 +27,7 @@ M1_MARGIN = 0.10             # M1 source-drain above its saturation voltage
 REPLICA_WIDTH_FACTOR = 2.0   # M1 copy in the vbc branch, wide so it sits in triode
 M2_BODY_EFFECT = 0.08        # threshold rise of the unit M2, whose source sits below VDDA
 MD_FINGERS = 3               # MD at three times the reference, for its share of the random budget
-MIRROR_LENGTH = 12.0         # NMOS pair, for its share of the random budget and the sinks' VDS
+MIRROR_LENGTH = 20.0         # NMOS pair: each sink within 0.5% of its ratio at its own VDS, and the random budget
 
 
 # vbp and vbc decoupling as three 30 um MIM squares each (5.4 pF). vbc kick cancellation is one
@@ -36,7 +38,7 @@ FIXED = {
     "cbc_side": 30, "cbc_mf": 3,
     "cq_side": 4.8,
     "sw_n_w": 2.0, "sw_p_w": 2.0, "pu_w": 1.0,
-    "osw_n_w": 30.0, "osw_p_w": 60.0, "short_w": 10.0,
+    "osw_n_w": 30.0, "osw_p_w": 140.0, "short_w": 10.0,
 }
 
 
@@ -68,36 +70,67 @@ MIN_WIDTH = 0.42
 SHARE_STEPS = 2
 ENTRY = 1.0e-6
 
-# Wire loads of the drawn core, rounded from its capacitance extraction under signoff. Each unit
-# column's node X couples to vbp and to iarr, and X falls by M1's source-drain voltage at switch-on,
-# so those two are kept as coupling capacitors, the rest go to VDDA.
-UNIT_COLUMNS = [f"xcore.xarray.x{unit}{finger}" for unit in range(7) for finger in "abcde"]
-UNIT_COLUMNS += [f"xcore.xd{finger}" for finger in "abc"]
-CORE_WIRES = [("vbp", "vdda", 158e-15), ("iarr", "vdda", 67e-15), ("vbc", "vdda", 41e-15), ("vbcd", "vdda", 22e-15)]
-CORE_WIRES += [(column, "vbp", 55e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
-CORE_WIRES += [(column, "iarr", 86e-15 / len(UNIT_COLUMNS)) for column in UNIT_COLUMNS]
-CORE_WIRES += [(f"xcore.xarray.g{unit}", "iarr", 5e-15) for unit in range(7)]
-CORE_WIRES += [(f"xcore.xarray.g{unit}", "vdda", 35e-15) for unit in range(7)]
-CORE_WIRES += [(f"xcore.xprebias.gr{segment}", "vdda", 14e-15) for segment in range(3)]
+# The switch-on transient runs the drawn blocks as signoff extracts them for the whole-circuit
+# rows (capacitance), so every wire load is the layout's own. A trial share is tried by redrawing
+# the core's share devices at the trial width in its extracted netlist.
+CONFIG = "signoff/hoist_stim.toml"
+EXTRACTED = ROOT / "build/extracted"
+SCHEMATICS = ("hoist_ls", "hoist_mirror", "hoist_array", "hoist_prebias", "hoist_core", "hoist_outsw")
+DEVICE = re.compile(r"^(X\S+ .* sky130_fd_pr__pfet_g5v0d10v5 )ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) w=(\S+) l=(\S+)\s*$")
 
 
-def switch_on_deck(sizes, corner):
+def drawn_cells():
+    """Cells of the sign-off configuration that have a layout, in their order there."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+
+
+def extract(cells):
+    """Extracted netlists of the drawn cells, from signoff's own extraction."""
+    if not cells:
+        return {}
+    result = subprocess.run(["signoff", "extract", CONFIG, *cells], cwd=ROOT, capture_output=True, text=True)
+    missing = [cell for cell in cells if not (EXTRACTED / f"{cell}.spice").is_file()]
+    if result.returncode != 0 or missing:
+        raise SystemExit(f"size: extraction of {', '.join(cells)} failed\n{result.stdout}{result.stderr}")
+    return {cell: (EXTRACTED / f"{cell}.spice").read_text() for cell in cells}
+
+
+def redraw_share(core, drawn, trial):
+    """The extracted core with every share device at the trial width; areas and perimeters follow."""
+    lines, count = [], 0
+    for line in core.splitlines():
+        match = DEVICE.match(line)
+        if match and float(match[6]) == drawn["share_w"] and float(match[7]) == drawn["share_l"]:
+            ratio = trial["share_w"] / drawn["share_w"]
+            widen = 2 * (trial["share_w"] - drawn["share_w"])
+            area = [float(match[index]) * ratio for index in (2, 4)]
+            perimeter = [float(match[index]) + widen if float(match[index]) > 0 else 0.0 for index in (3, 5)]
+            line = (f"{match[1]}ad={area[0]:.4g} pd={perimeter[0]:.4g} as={area[1]:.4g} ps={perimeter[1]:.4g} "
+                    f"w={trial['share_w']} l={match[7]}")
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise SystemExit(f"size: no share device of w={drawn['share_w']} l={drawn['share_l']} in the extracted core")
+    return "\n".join(lines) + "\n"
+
+
+def switch_on_deck(sizes, corner, netlists):
     """Code 7 entering STIM from SETUP: mirror, core, output switch and shifters, logic driven directly."""
     process, temp, vdda, vddd = CORNERS[corner]
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    includes = "".join(f".include {ROOT}/spice/{name}.spice\n" for name in
-                       ("hoist_ls", "hoist_mirror", "hoist_array", "hoist_prebias", "hoist_core", "hoist_outsw"))
+    includes = "".join(f".include {path}\n" for path in netlists)
     shifters = [(f"on{k}", "stim", f"on_h{k}", f"on_hb{k}") for k in range(7)]
     shifters += [(f"pre{k}", "setup", f"pre_h{k}", f"pre_hb{k}") for k in range(3)]
     shifters += [("oen", "stim", "oen_h", "oen_hb"), ("shtn", "shtn", "shtn_h", "shtn_hb")]
     shifter_lines = "".join(f"Xls_{name} vdda vddd 0 {drive} 0 {out} {outb} hoist_ls\n"
                             for name, drive, out, outb in shifters)
-    wire_lines = "".join(f"Cw{index} {node} {other} {value:.4g}\n"
-                         for index, (node, other, value) in enumerate(CORE_WIRES))
     return f"""switch-on of code 7 at {corner}
 .lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}
 .temp {temp}
 .option num_threads=1
+.option klu
 {params(sizes)}{includes}
 Vdda vdda 0 {vdda}
 Vddd vddd 0 {vddd}
@@ -107,7 +140,7 @@ Vibg ibg 0 1.5
 Xcore vdda 0 vbp vbc vbcd on_h0 on_h1 on_h2 on_h3 on_h4 on_h5 on_h6 on_hb0 on_hb1 on_hb2 on_hb3 on_hb4 on_hb5 on_hb6
 + pre_h0 pre_h1 pre_h2 pre_hb0 pre_hb1 pre_hb2 iarr hoist_core
 Xoutsw vdda 0 iarr iout oen_h oen_hb shtn_h shtn_hb hoist_outsw
-{wire_lines}
+
 * SETUP until ENTRY, short opened one clock before
 Vstim stim 0 pwl(0 0 {ENTRY} 0 {ENTRY + 2e-9} {vddd})
 Vsetup setup 0 pwl(0 {vddd} {ENTRY} {vddd} {ENTRY + 2e-9} 0)
@@ -150,12 +183,27 @@ def centred(fractions):
     return 0.5 * (min(fractions) + max(fractions))
 
 
-def landings(sizes, fractions, folder, jobs=6):
-    """vbp landing in mV for each (corner, fraction), one switch-on transient each."""
+def landings(sizes, fractions, folder, blocks, jobs=6):
+    """vbp landing in mV for each (corner, fraction), one switch-on transient each.
+
+    blocks holds the extracted netlists of the drawn cells and the share the core was drawn with."""
     def run(job):
         corner, fraction = job
         trial = dict(sizes, **pre_bias_share(sizes, fraction))
-        values = simulate(folder / f"{corner}_{fraction:.4f}", "switch_on", switch_on_deck(trial, corner),
+        run_folder = folder / f"{corner}_{fraction:.4f}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        netlists = []
+        for name in SCHEMATICS:
+            if name in blocks["netlists"]:
+                text = blocks["netlists"][name]
+                if name == "hoist_core":
+                    text = redraw_share(text, blocks["drawn"], trial)
+                path = run_folder / f"{name}.extracted.spice"
+                path.write_text(text)
+                netlists.append(path)
+            elif not (name in ("hoist_array", "hoist_prebias") and "hoist_core" in blocks["netlists"]):
+                netlists.append(ROOT / "spice" / f"{name}.spice")
+        values = simulate(run_folder, "switch_on", switch_on_deck(trial, corner, netlists),
                           ["vbp_max", "vbp_min", "vbp_final"])
         return job, landing_mv(values["vbp_max"], values["vbp_min"], values["vbp_final"])
 
@@ -233,17 +281,45 @@ def pick(tables, corner="tt"):
     sizes["mb2_w"] = snap(sizes["mdc_w"] / crowding)
 
     # NMOS input pair
-    # a long L keeps the sinks' VDS (up to 1.4 V above the diode's) within 1% of full scale
+    # a long L keeps each sink, whose VDS is up to 1.4 V above the diode's, within 0.5% of its ratio
     sizes["mn_l"] = MIRROR_LENGTH
     # ten fingers carry the reference, so the 1 uA guard bias is one finger of the same width
     sizes["mn_f"] = snap(REFERENCE / 10 / density(nfet, MIRROR_LENGTH, MIRROR_OVERDRIVE))
 
     # fixed choices: decoupling, switches
     sizes.update(FIXED)
+    notes = {
+        "m1_vov": overdrive_at(pfet, M1_LENGTH, UNIT_CURRENT / sizes["m1_w"]),
+        "vsd_replica": vsd_replica,
+        "crowding": crowding,
+    }
+    return sizes, notes
 
-    # pre-bias share from the whole switch-on, two trial shares and secant steps at three corners
-    folder = Path(tables).parent / "size"
-    trials = landings(sizes, SHARE_TRIALS, folder)
+
+def committed(path):
+    """The parameters of a sizes file, or none where there is no file yet."""
+    values = {}
+    if Path(path).is_file():
+        for line in Path(path).read_text().splitlines():
+            words = line.replace("=", " ").split()
+            if len(words) == 3 and words[0] == ".param":
+                values[words[1]] = float(words[2])
+    return values
+
+
+def refresh_layouts():
+    result = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"size: the layouts could not be drawn\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+
+
+def size_share(sizes, drawn, folder):
+    """Pre-bias share from the whole switch-on at three corners: two trial shares, then secant steps.
+
+    drawn holds the share that the core was drawn with, which the trials redraw."""
+    cells = drawn_cells()
+    blocks = {"netlists": extract(cells), "drawn": drawn}
+    trials = landings(sizes, SHARE_TRIALS, folder, blocks)
     points = {corner: [(share, trials[(corner, share)]) for share in SHARE_TRIALS] for corner in CORNERS}
     fraction = SHARE_TRIALS[-1]
     for _ in range(SHARE_STEPS):
@@ -253,22 +329,19 @@ def pick(tables, corner="tt"):
         if pre_bias_share(sizes, step) == pre_bias_share(sizes, fraction):
             break
         fraction = step
-        check = landings(sizes, (fraction,), folder)
+        check = landings(sizes, (fraction,), folder, blocks)
         for corner in CORNERS:
             points[corner].append((fraction, check[(corner, fraction)]))
-    sizes.update(pre_bias_share(sizes, fraction))
-
     notes = {
-        "fraction": fraction, "zeros": zeros,
+        "fraction": fraction, "zeros": zeros, "cells": cells,
         "landing": {corner: points[corner][-1][1] for corner in CORNERS},
-        "m1_vov": overdrive_at(pfet, M1_LENGTH, UNIT_CURRENT / sizes["m1_w"]),
-        "vsd_replica": vsd_replica,
-        "crowding": crowding,
     }
-    return sizes, notes
+    return pre_bias_share(sizes, fraction), notes
 
 
 def write(sizes, notes, path):
+    """Write the sizes file, leaving it untouched where nothing changed so the layouts stay built."""
+    drawn = ", ".join(notes["cells"]) if notes["cells"] else "no drawn block"
     lines = [
         "* Generated by make size (tools/size.py) from the gm/ID tables at tt; do not edit by hand.",
         f"* M1 overdrive {notes['m1_vov']:.3f} V, vbc replica M1 copy VSD {notes['vsd_replica']:.3f} V,"
@@ -276,11 +349,13 @@ def write(sizes, notes, path):
         f"* one share {notes['fraction'] * 100:.2f}% of MD, centred between the shares that land vbp at"
         f" tt {notes['zeros']['tt'] * 100:.2f}%, ss {notes['zeros']['ss'] * 100:.2f}%, ff {notes['zeros']['ff'] * 100:.2f}%",
         f"* vbp landing with it: tt {notes['landing']['tt']:+.1f} mV, ss {notes['landing']['ss']:+.1f} mV,"
-        f" ff {notes['landing']['ff']:+.1f} mV (code 7 switch-on transients, schematic)",
+        f" ff {notes['landing']['ff']:+.1f} mV (code 7 switch-on transients, extracted {drawn})",
     ]
     for name, value in sizes.items():
         lines.append(f".param {name} = {value}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    if not Path(path).is_file() or Path(path).read_text() != text:
+        Path(path).write_text(text)
 
 
 def main(argv=None):
@@ -289,6 +364,24 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "spice/hoist_sizes.spice"))
     args = parser.parse_args(argv)
     sizes, notes = pick(args.tables)
+
+    # The layouts are drawn from the sizes file, so a change of the fixed sizes is written and
+    # drawn ahead of the share, which is then sized on the new extraction.
+    before = committed(args.out)
+    share_names = ("share_w", "share_l", "share_c_w", "share_c_l")
+    if any(before.get(name) != value for name, value in sizes.items()) or not all(name in before for name in share_names):
+        first = dict(sizes, **{name: before[name] for name in share_names if name in before})
+        if not all(name in first for name in share_names):
+            first.update(pre_bias_share(sizes, SHARE_TRIALS[-1]))
+        lines = "".join(f".param {name} = {value}\n" for name, value in first.items())
+        Path(args.out).write_text("* Generated by make size (tools/size.py); share not sized yet.\n" + lines)
+        before = committed(args.out)
+    refresh_layouts()
+
+    drawn = {"share_w": before["share_w"], "share_l": before["share_l"]}
+    share, share_notes = size_share(sizes, drawn, Path(args.tables).parent / "size")
+    sizes.update(share)
+    notes.update(share_notes)
     write(sizes, notes, args.out)
     for name, value in sizes.items():
         print(f"{name} = {value}")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # process, temperature and VDDA of each sign-off corner
 CORNERS = {"tt": ("tt", 27, 3.3), "ss": ("ss", -20, 3.0), "ff": ("ff", 85, 3.6)}
-LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0, 12.0]
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 20.0]
 WIDTH = 10.0
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 QUANTITIES = ["id", "gm", "gds", "vth", "vdsat", "cgg"]
