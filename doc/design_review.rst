@@ -259,3 +259,57 @@ not built yet and are not listed here.
      - the fullscale bench instantiates the mirror, core, output switch and
        guard and holds the shifter outputs with sources
      - fullscale bench, which reads about 352 uA at every corner
+
+Fifth round
+-----------
+
+Drawing every block changed four things in the design: a guard without a timed
+pulse, a wider output switch with a kick capacitor, a 20 um NMOS bank and a
+pre-bias share sized on the extracted blocks. One reviewer read the
+specification, the plan and the changed netlists, worked cases through each
+change by hand and in short simulations of the extracted blocks, and found no
+blocker or major fault. The guard held every case tried (trip from 4.12 us at
+ff, 85 C to 6.78 us at ss, -20 C, both stop levels, 10% and 90% duty at
+0.5 MHz, power-up with and without ibg), and so did the mirror's start-up from a
+reference step (iref within 1% in 0.85 us at ss, -20 C). The kick capacitor was
+first drawn as one 80 fF square on iout, which put an 80% spike on code 1 into
+5 kOhm alone and moved the model's overshoot error to 2.94 points at slow,
+before this round. It is now split between iarr and iout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The 140 um PMOS keeps the switch drop within 35 mV only when cold. At
+       ss, 85 C, 3.0 V the extracted switch drops 38.1 mV at VDDA - 0.7 V and
+       36.9 mV at 0 V, and sf, 85 C gives 38.3 mV. No row runs hot ss.
+     - minor
+     - not fixed: the compliance row (1%) holds the whole output range, and
+       the headroom table's 85 mV margin covers 3 mV more. Listed as a case,
+       with the run that would show it
+     - outsw_drop and compliance at ss, 85 C, 3.0 V (not run in CI)
+   * - make size takes its secant through trial shares that end 0.04% apart,
+       where the landing carries about 0.25 mV of simulation noise, so a slope
+       from neighbouring points can be off by a large factor
+     - minor
+     - not fixed: the share lands within 5 mV at every corner and crossing
+       tried (worst -3.28 mV, fs, 85 C, 3.6 V, switch-on deck), and the
+       committed share repeats itself on a rerun of make size
+     - the codes and stim rows on vbp landing
+   * - The header of the sizes file names the extracted guard, but the
+       switch-on deck holds ibg with a source, has an ideal 10 uA reference and
+       leaves out hoist_dac's wire estimates. With those estimates added the
+       landing moved by 0.02 to 0.08 mV
+     - minor
+     - the header now names only the blocks the deck simulates
+     - tools/size.py
+   * - The mirror's own bench holds the sink drains at fixed voltages for
+       each corner's VDDA, so at the crossings they are not at their real
+       voltages. sf, -20 C, 3.6 V reads 0.454% against 0.5%
+     - minor
+     - not fixed: every crossing tried is within 0.5% (0.24 to 0.45%)
+     - mirror_sinks at the crossings (not run in CI)

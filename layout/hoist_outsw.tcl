@@ -122,8 +122,10 @@ device osw_clamp nfet_g5v0d10v5 [dict merge $gate_up [list w [dict get $widths X
 device osw_short nfet_g5v0d10v5 [dict merge $gate_up [list w [finger Xsh] nf [fingers Xsh]]]
 device osw_n nfet_g5v0d10v5 [dict merge $gate_up [list w [finger Xon] nf [fingers Xon]]]
 device osw_p pfet_g5v0d10v5 [dict merge $gate_up [list w [finger Xop] nf [fingers Xop]]]
-set kick_side [dict get $widths Xkick]
-device osw_kick cap_mim_m3_1 [list w $kick_side l $kick_side]
+foreach {cell name} {osw_kick Xkick osw_kickb Xkickb} {
+    set side [dict get $widths $name]
+    device $cell cap_mim_m3_1 [list w $side l $side]
+}
 
 foreach cell {osw_clamp osw_short osw_n} {
     set diffusion($cell) [extent $cell mvndiff]
@@ -133,8 +135,10 @@ set device_well [extent osw_p nwell]
 foreach cell [array names diffusion] {
     set contact($cell) [extent $cell pc]
 }
-set kick_plate [extent osw_kick metal3]
-set kick_top_plate [extent osw_kick mimcapcontact]
+foreach cell {osw_kick osw_kickb} {
+    set kick_plate($cell) [extent $cell metal3]
+    set kick_top_plate($cell) [extent $cell mimcapcontact]
+}
 
 # Row, left to right: cell, device, the device whose diffusion top it is level with,
 # nets of the even and odd diffusion columns from the left, gate net. The clamp shares
@@ -249,13 +253,37 @@ set spare_x [lindex $span(osw_clamp) 0]
 set spare [list $spare_x [expr {$bar_top + 0.4}] [expr {$spare_x + 0.6}] [expr {$bar_top + 0.8}]]
 rect metal2 {*}$spare
 
-# Kick capacitor over the upper half of the row, its bottom plate joined to oen_h above
-# the iarr strap. The plate ends level with the row, so the oen_h via2 stays clear of the
-# MIM (capm.8).
-set kick_x [expr {($block_left + $block_right) / 2.0 - ([lindex $kick_plate 0] + [lindex $kick_plate 2]) / 2.0}]
-set kick_y [expr {[lindex $iarr_strap 1] + 0.15 - [lindex $kick_plate 3]}]
-getcell osw_kick child 0 0 parent [i $kick_x] [i $kick_y]
-set kick_bottom [expr {$kick_y + [lindex $kick_plate 1]}]
+# Kick capacitors side by side over the upper half of the row, Xkick (iout) on the left and
+# Xkickb (iarr) on the right. We abut their bottom plates into one metal3 plate, joined to
+# oen_h above the iarr strap, because two separate plates would need 1.2 um between them
+# (capm.2b). The plate ends level with the row, so the oen_h via2 stays clear of the MIMs
+# (capm.8).
+set kick_pair {osw_kick iout osw_kickb iarr}
+set plate_width 0.0
+foreach {cell net} $kick_pair {
+    set plate_width [expr {$plate_width + [lindex $kick_plate($cell) 2] - [lindex $kick_plate($cell) 0]}]
+}
+set plate_top [expr {[lindex $iarr_strap 1] + 0.15}]
+set x [expr {($block_left + $block_right - $plate_width) / 2.0}]
+foreach {cell net} $kick_pair {
+    lassign $kick_plate($cell) x1 y1 x2 y2
+    set kick_x [expr {$x - $x1}]
+    set kick_y [expr {$plate_top - $y2}]
+    getcell $cell child 0 0 parent [i $kick_x] [i $kick_y]
+    set x [expr {$kick_x + $x2}]
+
+    # Top plate down to its own strap. The metal3 island keeps 1.34 um from the MIM (capm.11).
+    lassign $kick_top_plate($cell) top_x1 top_y1 top_x2
+    set finger_x [expr {$kick_x + ($top_x1 + $top_x2) / 2.0}]
+    set island_y [expr {$kick_y + $y1 - 2.0}]
+    if {$net eq "iout"} {
+        set island_y [expr {min($island_y, [lindex $iout_strap 1] - 1.0)}]
+    }
+    rect metal4 [expr {$finger_x - 0.3}] [expr {$island_y - 0.25}] [expr {$finger_x + 0.3}] [expr {$kick_y + $top_y1 + 0.5}]
+    rect metal3 [expr {$finger_x - 0.25}] [expr {$island_y - 0.25}] [expr {$finger_x + 0.25}] [expr {$island_y + 0.25}]
+    rect via3 [expr {$finger_x - 0.16}] [expr {$island_y - 0.16}] [expr {$finger_x + 0.16}] [expr {$island_y + 0.16}]
+    rect via2 [expr {$finger_x - 0.14}] [expr {$island_y - 0.14}] [expr {$finger_x + 0.14}] [expr {$island_y + 0.14}]
+}
 
 # oen_h riser from the gate bar, its pad 0.3 um above the wide iarr strap (met2.3b)
 set riser_x [expr {([lindex $bar(oen_h) 0] + [lindex $bar(oen_h) 2]) / 2.0}]
@@ -264,15 +292,7 @@ rect metal1 [expr {$riser_x - 0.16}] [lindex $bar(oen_h) 1] [expr {$riser_x + 0.
 rect via1 [expr {$riser_x - 0.13}] [expr {$riser_y - 0.13}] [expr {$riser_x + 0.13}] [expr {$riser_y + 0.13}]
 rect metal2 [expr {$riser_x - 0.3}] [expr {$riser_y - 0.3}] [expr {$riser_x + 0.3}] [expr {$riser_y + 0.3}]
 rect via2 [expr {$riser_x - 0.14}] [expr {$riser_y - 0.14}] [expr {$riser_x + 0.14}] [expr {$riser_y + 0.14}]
-rect metal3 [expr {$riser_x - 0.3}] [expr {$kick_y + [lindex $kick_plate 3] - 0.5}] [expr {$riser_x + 0.3}] [expr {$riser_y + 0.3}]
-
-# Top plate down to the iout strap. The metal3 island keeps 1.34 um from the MIM (capm.11).
-set finger_x [expr {$kick_x + ([lindex $kick_top_plate 0] + [lindex $kick_top_plate 2]) / 2.0}]
-set island_y [expr {min($kick_bottom - 2.0, [lindex $iout_strap 1] - 1.0)}]
-rect metal4 [expr {$finger_x - 0.3}] [expr {$island_y - 0.25}] [expr {$finger_x + 0.3}] [expr {$kick_y + [lindex $kick_top_plate 1] + 0.5}]
-rect metal3 [expr {$finger_x - 0.25}] [expr {$island_y - 0.25}] [expr {$finger_x + 0.25}] [expr {$island_y + 0.25}]
-rect via3 [expr {$finger_x - 0.16}] [expr {$island_y - 0.16}] [expr {$finger_x + 0.16}] [expr {$island_y + 0.16}]
-rect via2 [expr {$finger_x - 0.14}] [expr {$island_y - 0.14}] [expr {$finger_x + 0.14}] [expr {$island_y + 0.14}]
+rect metal3 [expr {$riser_x - 0.3}] [expr {$plate_top - 0.5}] [expr {$riser_x + 0.3}] [expr {$riser_y + 0.3}]
 
 # ports, in the order of the schematic
 label_port vdda metal1 {*}$vdda_rail

@@ -317,7 +317,7 @@ def size_share(sizes, drawn, folder):
     """Pre-bias share from the whole switch-on at three corners: two trial shares, then secant steps.
 
     drawn holds the share that the core was drawn with, which the trials redraw."""
-    cells = drawn_cells()
+    cells = [cell for cell in drawn_cells() if cell in SCHEMATICS]
     blocks = {"netlists": extract(cells), "drawn": drawn}
     trials = landings(sizes, SHARE_TRIALS, folder, blocks)
     points = {corner: [(share, trials[(corner, share)]) for share in SHARE_TRIALS] for corner in CORNERS}

@@ -26,17 +26,17 @@ The analog rail VDDA is 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, the sequencer
 
 | block | file | contents |
 |---|---|---|
-| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input diode, MD's 30 uA sink and the 10 uA sinks at L = 12 um, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling |
+| hoist_mirror | `spice/hoist_mirror.spice` | NMOS input diode, MD's 30 uA sink and the 10 uA sinks at L = 20 um, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling, drawn by `layout/hoist_mirror.tcl` |
 | hoist_prebias | `spice/hoist_prebias.spice` | replica of the MD branch in segments of one, two and four unit shares, joined to the vbp diode node during setup |
 | hoist_array | `spice/hoist_array.spice` | seven units of five M1 and M2 finger pairs, M2 gate switched to vbc by a transmission gate or pulled to VDDA, dummy fingers |
-| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate, NMOS short closed while shtn_h is low, iarr clamp released with the short |
-| hoist_guard | `spice/hoist_guard.spice` | clock-present detector, force high at power-up and 3 to 8 us after the last clock edge |
-| hoist_ls | `spice/hoist_ls.spice` | cross-coupled 1.8 V to VDDA shifter, force drives out low |
+| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate (PMOS 140 um, NMOS 30 um) with an 80 fF capacitor from oen_h that returns the PMOS gate's kick, NMOS short closed while shtn_h is low, iarr clamp released with the short, drawn by `layout/hoist_outsw.tcl` |
+| hoist_guard | `spice/hoist_guard.spice` | clock-present detector with two 1 pF hold capacitors, each emptied in one clock phase and charged by a leak from ibg, force high at power-up and 3 to 8 us after the last clock edge, drawn by `layout/hoist_guard.tcl` |
+| hoist_ls | `spice/hoist_ls.spice` | cross-coupled 1.8 V to VDDA shifter, force drives out low, drawn by `layout/hoist_ls.tcl` as one cell that hoist_dac places thirteen times |
 | hoist_core | `spice/hoist_core.spice` | MD branch (three unit fingers at 30 uA, each diode-connected through its cascode, setting vbp), array and pre-bias, drawn by `layout/hoist_core.tcl` |
-| hoist_dac | `spice/hoist_dac.spice` | analog top with thirteen shifters, the clock shifter never forced |
+| hoist_dac | `spice/hoist_dac.spice` | analog top with thirteen shifters, the clock shifter never forced, and wire estimates of the routes between the blocks (not drawn) |
 | hoist_seq | `rtl/hoist_seq.sv` | sequencer, run in ngspice through d_cosim and Icarus |
 
-Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it generates from the gm/ID tables of `make tables` and, for the pre-bias share, from switch-on transients of the whole DAC at tt, ss and ff.
+Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it generates from the gm/ID tables of `make tables` and, for the pre-bias share, from switch-on transients at tt, ss and ff of the drawn blocks as signoff extracts them, so every wire load in the sizing is the layout's own.
 
 ## Results
 
@@ -105,10 +105,12 @@ Other targets:
 | `make tables` | sweeps the g5v0d10v5 devices into gm/ID tables at tt, ss and ff (`build/tables`) |
 | `make size` | picks L, W and overdrive, sizes the pre-bias share from switch-on transients, writes `spice/hoist_sizes.spice` |
 | `make rtl` | builds the sequencer for co-simulation (`build/hoist_seq.vvp`) |
-| `make bench CORNER=ss VDDA=3.0 VDDD=1.62 TEMP=-20 CODE=7` | runs the stim bench at one point and prints its figures |
+| `make bench CORNER=ss VDDA=3.0 VDDD=1.62 TEMP=-20 CODE=7` | runs the stim bench at one point on the drawn blocks as signoff extracts them (`make extract`, capacitance), and prints its figures |
 | `make crossings` | runs the shifter, guard and compliance benches at the crossings of the ranges, outside CI |
 | `make signoff` | `signoff run signoff/hoist_stim.toml` |
-| `make layout` | draws hoist_core (`build/layout/hoist_core.gds`), plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml` |
+| `make gds` | draws every block into `build/layout/BLOCK.gds` with Magic's device generators (`layout/BLOCK.tcl`) |
+| `make layout` | draws every block, plots `doc/blocks.png` (needs `$PYTHON_EXE` with KLayout) and runs each block's own sign-off, `signoff run signoff/BLOCK.toml` |
+| `make extract` | writes the extracted netlists that the whole-circuit rows simulate to `build/extracted` (`signoff extract signoff/hoist_stim.toml`) |
 | `make model` | fits the Python model at tt, slow and fast from block runs on the extracted core and compares it with twelve transistor transients at each corner (`signoff sim ... model`, about 4 minutes), results in `build/model` |
 | `make records` | records through the model: full scale over 10,000 mismatch draws, INL and DNL distributions, terminal charge and vbp landing against code, full scale against VDDA and temperature (`doc/records`, after `make model`) |
 | `make flow` | takes hoist_seq through the stock OpenROAD flow on sky130hd and prints its route and slack figures (`build/flow`) |

@@ -22,14 +22,16 @@ hoist_array and hoist_prebias, with the diode branch MD that sets vbp, form hois
 
 | block | contents |
 |---|---|
-| hoist_mirror | NMOS input diode, the 30 uA MD sink and the 10 uA sinks in 1 uA fingers at L = 12 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc |
-| hoist_core | MD (three unit fingers at 30 uA, each with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 149.4 um by 66.3 um |
+| hoist_mirror | NMOS input diode, the 30 uA MD sink and the 10 uA sinks in 1 uA fingers at L = 20 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc, 331.4 um by 123.5 um |
+| hoist_core | MD (three unit fingers at 30 uA, each with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 149.4 um by 65.9 um |
 | hoist_array | seven units of five M1 and M2 finger pairs, each M2 gate taken to vbc by a transmission gate or pulled to VDDA |
 | hoist_prebias | replica shares of the MD branch in segments of one, two and four unit shares, joined to vbp in setup |
-| hoist_outsw | output transmission gate from iarr to iout, NMOS short from iout to ground, iarr clamp |
-| hoist_guard | clock-present detector that drives force high 3 to 8 us after the last clock edge |
-| hoist_ls | cross-coupled 1.8 V to VDDA shifter whose output goes low when force is high |
+| hoist_outsw | output transmission gate from iarr to iout (PMOS 140 um, NMOS 30 um), an 80 fF capacitor from oen_h to iout that returns the PMOS gate's kick, NMOS short from iout to ground, iarr clamp, 15.2 um by 22.9 um |
+| hoist_guard | clock-present detector that drives force high 3 to 8 us after the last clock edge, with two 1 pF hold capacitors, each emptied in one clock phase, 75.8 um by 60.4 um |
+| hoist_ls | cross-coupled 1.8 V to VDDA shifter whose output goes low when force is high, 13.4 um by 16.8 um, placed thirteen times |
 | hoist_seq | pulse sequencer, sky130_fd_sc_hd |
+
+Every analog block is drawn, each by its own script under `layout/`, and each passes its own sign-off (DRC in both decks, LVS, and one row on the block alone, below). hoist_dac, which places the blocks and the thirteen shifters, is not drawn: it is a netlist with estimated wire loads for the routes between the blocks, so an integrator places and routes the five blocks.
 
 ## Pins
 
@@ -186,9 +188,9 @@ INL and DNL of the 40 mismatch samples of run S at the slow corner, output at 2.
 
 ![INL and DNL](datasheet/linearity.png)
 
-The drawn core, plotted by `make layout`. MD's three fingers take the three centre columns and each unit's five columns are placed so that their positions, counted from MD's middle finger, sum to zero. The design notes give the arrangement.
+The drawn blocks at one scale, plotted by `make layout` (`layout/plot_blocks.py`). In hoist_core, MD's three fingers take the three centre columns and each unit's five columns are placed so that their positions, counted from MD's middle finger, sum to zero. In hoist_mirror, the input diode and MD's sink take the forty places nearest the centre of the NMOS bank, under the six decoupling squares. The design notes give the arrangements.
 
-![hoist_core](hoist_core.png)
+![the drawn blocks](blocks.png)
 
 The PNGs under `doc/datasheet` are written by `make plots` (`tools/plot_datasheet.py`, which needs matplotlib), from the folders of runs S and M.
 
@@ -212,8 +214,10 @@ The architecture, seven thermometer units with a pre-biased gate line, comes fro
 - A clock guard was added. Stop and the timeout both need the clock, so a clock that stopped in STIM would have left 350 uA flowing. Every shifter takes force from the guard, and low outputs mean safe.
 - The vbc kick is cancelled. The seven M2 gates falling from VDDA onto vbc lifted it by 237 mV in the first cut (schematic), and the units started about 30% low. One 40 fF MIM per unit share from vbc to each pre_h segment pulls the charge back out, and the step is now -17.8 to -21.6 mV (run S). The MD cascode takes its gate from a second replica, vbcd, so what remains of the kick never reaches the vbp diode.
 - The output has a clamp. iarr floated near 2 V with the output off, and closing the output switch dumped it into the load (2.85 mA for about 1 ns at tt in the first cut). An NMOS now holds iarr at ground while the short is closed.
-- The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 12 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row.
+- The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 20 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row, and at L = 12 um a sink 1.4 V above the diode's drain voltage read 0.68% off its ratio at the fast corner, past the mirror's own 0.5% row.
 - MD runs at three times the reference, as three unit fingers at 30 uA with a 30 uA sink. A single finger at 10 uA left about one die in a hundred past 5% full scale. Series strings of unit fingers read 6 to 10 points high, and longer fingers grew the turn-on kick with the area, so MD takes more current instead. The quiescent current rises by 20 uA, and vbp recovers from the turn-on three times as fast.
+- The output switch's PMOS is 140 um, so the switch drops at most 35 mV at 350 uA at VDDA - 0.7 V, the headroom budget's share (60 um dropped 62 mV at the slow corner). An 80 fF capacitor from oen_h to iout returns the charge that the wider gate pulls out of the output at switch-on.
+- The clock guard has no timed pulse. Two hold capacitors are each emptied in one clock phase, so every clock edge is one event for the simulator and for the circuit, and the guard draws less current than the pulsed one.
 - oen falls one clock after the units, so the units' turn-off tail and the charge on iarr reach the electrode. With oen falling with the units, a 20 us pulse at code 7 delivered 3.3 pC less than its settled current times its length at the slow corner.
 - The M2 gate switch to vbc is a transmission gate, because vbc is near 1.3 V at the slow corner and a PMOS whose well is at VDDA cannot pass it.
 - M1 is 2 um long and M2 1 um. With 1 um and 0.5 um the compliance bench gave 2.8% droop. Every unit is five fingers of exactly the MD finger, because one wide device fell into another bin of the kit's model and came out 6% low.
@@ -230,7 +234,7 @@ No block contains a feedback amplifier, and no block is self-biased. Every bias 
 | hoist_prebias | joins the vbp diode in setup | lifts vbp by 22.5 mV (tt), 22.2 mV (slow) and 22.7 mV (fast) at code 7 (run M, summary printed by `make model`) |
 | hoist_core, hoist_array | open-loop cascode current sources | settled within 1% in 0.314 us at the slow corner (run S) |
 | hoist_outsw | switches only | |
-| hoist_guard | a charge pump against a leak from ibg, with one device that adds hysteresis once force is high | its hold capacitor sits on VDDA, so force comes up high with VDDA (power-up row) |
+| hoist_guard | two hold capacitors, each emptied by a switch in one clock phase against a leak from ibg, with one device in each sense that adds hysteresis once force is high | its hold capacitors sit on VDDA, so force comes up high with VDDA (power-up row) |
 | hoist_ls | cross-coupled latch, bistable by design | comes up with its output low, set by two 20 fF capacitors, and force drives it low |
 | hoist_seq | registers | asynchronous reset to IDLE |
 

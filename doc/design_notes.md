@@ -357,3 +357,75 @@ The netlist contains no conb_1, but the flow pads it by one site on each side be
 The model's one sigma of full scale is above the 1.5 % random budget at every corner (Random full-scale error above). The terminal charge is over the first 1.5 us, which the model's 2 us run allows, and it is beyond -2 pC from code 5 at tt and at slow. Every vbp landing is within 3.7 mV.
 
 One fault was met on the way. The first run took the DC record's full scale against the nominal 10 uA and matched the model exactly (+1.33 % at tt). The bench source's 50 MOhm adds 38 to 52 nA to the reference over the corners, so 0.38 to 0.53 points of that error belonged to the bench and not to the DAC. The DC record and the model now read the reference where it enters iref.
+
+## Every block drawn
+
+Each analog block is drawn by a short Magic script under `layout/` (`make gds` writes `build/layout/BLOCK.gds`) and has a configuration of its own, `signoff/BLOCK.toml`, of kind analog: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction and one row on the block alone, with a planted layout fault. `signoff/hoist_stim.toml` lists the five leaf blocks with their layouts, so every whole-circuit row simulates them extracted with capacitance. hoist_dac is not drawn: it stays a netlist that the decks include, and its wire estimates (the routes between the blocks and to the pad, and the shifter outputs) stay with it. The wire estimates that sat inside the mirror and the output switch moved there too, since those routes lie between blocks.
+
+![the drawn blocks](blocks.png)
+
+| block | size | its own row | figures (extracted, SIGNOFF_RUN) | planted fault, caught by |
+|---|---|---|---|---|
+BLOCK_TABLE
+
+### hoist_mirror
+
+The bank holds the input diode (10 fingers), MD's sink (30), the vbc and vbcd sinks (10 each) and ibg (1), every one the same finger, in five rows of fifteen with a dummy at each row end. Every net is point-symmetric about the centre. ibg, the only single finger, takes the centre, and the input diode and MD's sink take the forty places nearest it, so the ratio that sets full scale is matched first. Each finger's source lands on a metal2 strap over its row, and a metal3 column over every finger column joins the straps to one bus. The PMOS replicas sit in one well beside the bank, and the MIM capacitors (six 30 um squares, the vbcd square and the seven kick squares) above it.
+
+The row sink_match holds each sink against its ratio to the reference at its own drain voltage within 0.5%, extracted with resistance. At L = 12 um it missed at tt (0.51%) and fast (0.68%) on the schematic and the extraction alike. The diode sits near 1 V and the sinks at 1.35 to 2.49 V, and with every drain held at the diode's voltage all four errors fell below 1e-4%, so the drawn straps were not the cause. The bank is now 20 um long (W = 6.1 um a finger), which gives SINK_FIGURES. This also lowers the systematic full-scale error, since MD's sink carries most of it, and the NMOS pair's share of the random error. The bench's operating voltages (vbp, vbc, vbcd and ibg's drain at each corner) were read from an operating point of the schematic mirror, core, output switch and guard with every unit on and the output at 2.3 V.
+
+### hoist_outsw
+
+The switch drop row (at most 35 mV at 350 uA, output at 0 V and at VDDA - 0.7 V) failed with the 60 um PMOS: 61.6 mV at VDDA - 0.7 V at the slow corner on the schematic, where only the PMOS conducts. The PMOS is now 140 um (seven 20 um fingers), and the NMOS 30 um (three 10 um fingers), since two 15 um fingers gave a single iout column and 44.7 mV at 0 V, fast. The row is held at every corner, because the 0 V end is worst at fast (85 C) and the top end at slow.
+
+The wider PMOS cost terminal charge. Its gate falls from VDDA at the STIM edge and pulls about 0.2 pC out of iarr and iout through its overlap, which the units must then replace, so at slow, code 4 the terminal charge moved from -1.91 pC to -2.09 pC against the 2 pC row (codes deck with the schematic switch, the 60 um and the 140 um PMOS, everything else alike). An 80 fF MIM from oen_h to iout, which rises at the same edge, puts the charge back: -1.87 pC with it, and -3.20 against -3.32 pC at tt, code 7. At the turn-off it takes the same charge out again, inside the whole-pulse window.
+
+### hoist_guard
+
+The guard was redrawn as a different circuit, to cut the simulator's events at every clock edge (Run time with every block drawn, below). The old guard made an 80 ns pulse on each edge from a starved delay node, so every edge had a second, slow event where that node crossed an inverter's threshold. The new guard has two 1 pF hold capacitors. holda is emptied by an NMOS while clk_h is high and holdb while it is low, and each charges from its own leak of ibg/6. A clock that stops in either state leaves one of them ramping from ground, so the trip time after the last edge is the same for a clock stopped high or low. Each hold has its own sense with the old hysteresis, and a NAND raises force when either trips. There is no timed pulse, so each edge only opens one switch and closes the other.
+
+Trip times after the last edge, on the schematic block bench (`benches/blocks/hoist_guard.sp`), old guard against new: tt 4.89 and 4.41 us, slow 6.20 and 5.72 us, fast 3.72 and 3.25 us, and at the six crossings of `tools/crossings.py` between 3.81 and 5.10 us for the new guard (stop high and stop low agree within 5 ns). Extracted, each hold carries about 78 fF more (49 fF of it metal4 over metal3 across the MIM), which lengthens the trip by about 10%, and the MIM squares were set to 22.4 um for that. The guard draws 1.58 uA from VDDA with a 1 MHz clock and 1.52 uA stopped, against 2.33 and 1.70 uA before (tt), and at most 1.65 uA at 2 MHz, fast, against 3.58 uA. While the clock runs at 0.5 MHz, each hold peaks at 0.17 to 0.22 V against a trip at 0.71 to 1.0 V.
+
+### hoist_ls
+
+The shifter is one cell, which hoist_dac places thirteen times. It was first drawn with its 8 um devices as four 2 um fingers, which put 25 devices in its extracted netlist against the schematic's 15, and one whole-circuit codes run took 221 s of CPU against 170 s with the schematic shifter. Every device is now one finger at its schematic width, and the latch's halves are mirrored about the cell's centre. The delay from in to out at the slow corner is 8.10 ns (the row allows 10 ns, 4% of the 250 ns half period at 2 MHz), against 6.63 ns on the schematic, and out stays at 0.57 mV with force high.
+
+### Share sized on the extracted blocks
+
+`make size` now runs its switch-on transients on the drawn blocks as signoff extracts them (`signoff extract signoff/hoist_stim.toml`, capacitance), and tries each trial share by redrawing the core's share devices at the trial width in the extracted netlist, with their junction areas scaled. It draws the blocks from the fixed sizes first (`make gds`), so a change of those is drawn before the share is sized. The typed wire loads of the 41-column core are gone. The share came out at SHARE_TEXT. The core drawn at one share extracts a little differently from one drawn at the next, so the first two runs moved the share by one 10 nm step before it repeated itself, and the committed file is the one that repeats.
+
+### Layout failures met
+
+- The first shifter run placed its devices inside the capacitor cell, the last cell whose extent the script had read, and Magic refused it as a circular structure. Every extent is now read before the top cell is loaded.
+- The generator's n-wells reach 0.5 um below a PMOS diffusion, past a common well drawn 0.33 um below it, which left notches between devices (nwell.2a, nwell.8, hvi.5). The common well now follows the deepest device well.
+- Via stacks taking a MIM's top plate down to metal3 sat 0.45 to 0.7 um from the bottom plate, where metal3 must keep 1.2 um from it and 1.34 um from capm (capm.2b_a, capm.11), in the shifter, the guard and the output switch alike.
+- Magic goes on past a Tcl error, so one broken run left the previous GDS in place and signoff judged the old layout. The make rule now removes the GDS first and fails when none is written.
+- With one finger a device, the shifter's NMOS row puts a line every 0.79 um, and no order of the channel tracks kept the PMOS and NMOS metal1 lines apart. The PMOS lines now drop to the tracks in metal3, and the capacitors sit over the NMOS row.
+- Short metal3 drops between two via2 pads left notches in a 0.3 um line (met3.2), and via3 landing pads of 0.44 by 0.44 um were under the 0.24 um2 minimum (met3.6).
+- The 20 um fingers of the output switch left diffusion more than 15 um from a tap (LU.2, LU.3). A substrate tap column and an n-tap column were added, each run through the row's tap so that their contact strips overlap it (li.3, licon.2).
+- The mirror's row pitch and drain lines were fixed numbers for the 3.63 um finger. The 6.1 um finger reaches 3.2 um below its origin, so rows overlapped, drain strips crossed the gate line below, and the side columns at fixed x crossed the vss grid, shorting iref, vbp and ibg to vss. Every spacing is now taken from the drawn finger's extent.
+- The guard's dummy via strips stopped 0.05 um short of a narrower join block (m1.2), and the output switch's oen_h pad sat 0.15 um from the wide iarr strap, which needs 0.28 um (m2.3ab, met2.3b).
+- Magic reports that parent and child disagree on the HVI layer, as it does for the core. Both DRC decks pass on the written GDS.
+
+## Run time with every block drawn
+
+A clean-clone CI of the last landing took 239 CPU-minutes of user time (3025 s on 8 cores), and CI may run on a two-core machine within 120 minutes, so about 240 CPU-minutes is the wall. Drawing every block makes each transient heavier, so the cost of a whole-circuit run was taken apart first, on one codes run (tt, code 7, 47 us of simulated time) run by hand with ngspice's `rusage` from a copy of the signoff run folder, alone on the machine unless noted.
+
+| case | user CPU | time points (accepted) | figures |
+|---|---|---|---|
+| sources of the last landing, as committed | 183 s | 13,069 (9,465) | reference |
+| the same with `.option klu` | 163 s | 13,069 | every printed figure the same to seven digits |
+| KLU and `.option bypass=1` | 144 s | 13,098 | overshoot 0.24% against 0.0002%, whole-pulse charge +0.50 pC against +0.21 pC: rejected |
+| KLU and the guard replaced by a tie | 106 s | 8,529 | the guard's pulses set a third of the points |
+| KLU, shifter and output switch drawn, the shifter's 8 um devices as 2 um fingers | 221 s | 12,123 | |
+| the same with the schematic shifter | 170 s | 13,081 | a drawn finger costs as much as a device |
+| KLU, shifter and output switch drawn, the new guard | 161 s | 8,431 | |
+| every block drawn, shifter with one finger a device, new guard | CODES_TT7 | | the case recorded with the CI time below |
+
+Every deck now sets `.option klu`, and so do the model bench's and `make size`'s own decks. Device bypass saves another 12% but moves the turn-on figures by more than their rows' margins, so it is not used. What is left at each clock edge is about 30 time points while the hd clock buffer and the clock shifter switch, at steps of 20 to 50 ps, and about 20 more while the step grows back to its 100 ns limit. Those are the clock path's own edges, which the benches must keep, since every shifter input sees a real driver.
+
+The balance bench was reported to cost 1.6 times the codes bench a time point. That was not found here. The codes deck with the balance load (100 nF in series) took 52,820 Newton iterations for 13,078 points against 52,747 for 13,069, and 12% more CPU, and the whole balance run at the slow corner (KLU, 153 us) took 612 s for 41,573 points (29,617 accepted, 4.0 iterations a point), 14.7 ms a point against 12.5 ms for the codes run at tt. Its cost is its length: three times the codes run's clock edges.
+
+The model bench costs about 6.4 CPU-minutes a corner (tt, KLU, two runs at a time): the twelve STIM entries 173 s, the six held runs 82 s, the forced-line sweeps 55 s, the mismatch copies 44 s, the operating points 18 s and the unit table 12 s. The planted fault that reran it, vbp_decoupling_mf, edited the mirror's schematic, and with the mirror drawn that slip is caught by the mirror's LVS in seconds (its schematic has one square where the layout has three), so it moved to `signoff/hoist_mirror.toml`. The fault that shows the model's teeth is now a slip in the sizing script, the vbp decoupling given one square, which the layout and the schematic both follow, so only the model's vbp landing can catch it. It still reruns the model bench at every corner. clock_shifter_forced patches hoist_dac, which no block's own bench contains, so it still reruns the three guard_clock runs, each of which now costs about CODES_TT7 like a codes run.
+
+CI_TABLE
