@@ -5,7 +5,6 @@ HOIST-stim core units bench: each unit's current against the mean of the seven, 
 .include spice/hoist_prebias.spice
 .include spice/hoist_core.spice
 .option num_threads=1
-.option klu
 
 * supply and 10 uA reference, both entering at the blocks' own ports
 Vdda vdda 0 {vdd}

@@ -7,7 +7,6 @@ HOIST-stim full-scale bench: code 7 against 35 times the reference, output at 2.
 .include spice/hoist_outsw.spice
 .include spice/hoist_core.spice
 .option num_threads=1
-.option klu
 
 * Without clock edges the guard would force every shifter low, so the shifter outputs are held
 * by sources here: every unit on, pre-bias off, output switch closed, short open.

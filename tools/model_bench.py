@@ -55,7 +55,6 @@ def preamble(title, env):
     return f"""{title}
 .include {env['header']}
 .include {env['netlist']}
-.option klu
 Vdda vdda 0 {env['vdda']}
 Vddd vddd 0 {env['vddd']}
 """
@@ -201,6 +200,7 @@ def entry_run(data, columns):
     of the load rings from sample to sample by a few uA, and the model multiplies the held run's
     ringing by the code."""
     return f""".options method=gear
+.option klu
 .control
 set num_threads=1
 tran 0.25n {ENTRY + AFTER} 0 2n

@@ -40,53 +40,23 @@ Device sizes that `make size` chooses are in `spice/hoist_sizes.spice`, which it
 
 ## Results
 
-hoist_core is drawn, and every row of `signoff/hoist_stim.toml` simulates its layout extracted by Magic with capacitance, beside the other blocks as schematics with junction areas and estimated wire loads. The core's own row comes from its layout extracted with resistance. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
+Every analog block is drawn: hoist_mirror, hoist_core, hoist_outsw, hoist_guard and hoist_ls, each by a short Magic script under `layout/` with its own configuration `signoff/BLOCK.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, one row on the block alone and a planted layout fault). Every row of `signoff/hoist_stim.toml` simulates the five blocks as extracted from their layouts with capacitance, and each block's own row uses its own extraction, with resistance where only a drop can move it. What is not drawn is hoist_dac, which places the five blocks and the thirteen shifters: it stays a netlist with estimated wire loads for the routes between the blocks, so an integrator places and routes it. The typical corner is tt, 3.3 V, VDD 1.8 V, 27 C, the slow corner ss, 3.0 V, VDD 1.62 V, -20 C with high R and C, and the fast corner ff, 3.6 V, VDD 1.98 V, 85 C with low R and C.
 
-Sign-off runs of `.ci/run` on a clean clone of commit e394b9f, 2026-12-21: `signoff run signoff/hoist_core.toml`, verdict SIGNOFF PASS, and `signoff run signoff/hoist_stim.toml`, verdict SIGNOFF OPEN (only terminal_charge fails, and it is on the pending list, marked out of reach), which gave the figures below. The four planted faults of CI were each caught, and the fifth runs only at a release. A figure in parentheses was printed by the same run at a corner where the row is not held.
+RUN_SENTENCE A figure in parentheses was printed by the same run at a corner where the row is not held.
 
-| row | limit | tt | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| full scale, code 7 against 35 x iref | within 5% (stretch 2%) | +0.54% | +0.27% | +0.79% | extracted core | met, stretch met |
-| full scale over mismatch, mean minus and plus three sigma of 40 samples | within 5% | -2.62, +3.51% | -3.20, +3.47% | -2.11, +3.55% | extracted core | met |
-| INL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.027 LSB | | extracted core | met |
-| DNL, 40 mismatch samples, output at 2.3 V | at most 0.3 LSB | | 0.020 LSB | | extracted core | met |
-| compliance, 0 V to VDDA - 0.7 V, code 7 | at most 1% | | 0.42% | | extracted core | met |
-| turn-on overshoot, code 7 | at most 8% (stretch 4%) | 0.0002% | 0.0002% | 0.0002% | extracted core | met, stretch met |
-| settled within 1% | at most 5 us | (0.26 us) | 0.27 us | (0.26 us) | extracted core | met |
-| quiescent current, output off | at most 60 uA | 53.4 uA | (53.0 uA) | (54.1 uA) | extracted core | met |
-| whole-circuit function checks | 0 failed | 0 | 0 | 0 | extracted core | met |
-| whole-pulse charge, codes 1, 4 and 7, 20 us of STIM | within 1 pC | +0.08, +0.21, +0.21 pC | +0.12, +0.22, -0.00 pC | +0.08, +0.33, +0.64 pC | extracted core | met |
-| terminal charge, first 5 us of STIM, code 7 | within 2 pC | -3.00 pC | -3.73 pC | -2.27 pC | extracted core | not met, out of reach |
-| vbp landing, code 7 | within 5 mV | +0.89 mV | +2.72 mV | -3.59 mV | extracted core | met |
-| vbc step, code 7 (printed, no row) | plan's budget 25 mV | -17.8 mV | -19.0 mV | -14.3 mV | extracted core | within the budget |
-| codes 1 and 4: overshoot, settling, function | 8%, 5 us, 0 | worst 0.0005%, 0.26 us, 0 over both codes and the three corners | | | extracted core | met |
-| codes 1 and 4: terminal charge | within 2 pC | -0.34, -1.59 pC | -0.38, -1.85 pC | -0.29, -1.28 pC | extracted core | met |
-| codes 1 and 4: vbp landing | within 5 mV | -0.55, +0.71 mV | +0.77, +2.43 mV | -0.65, -1.41 mV | extracted core | met |
-| balance, charge left against an ideal short | within 1 point | | +0.63 points | | extracted core | met |
-| balance, terminal current in GAP | at most 1 uA | | 0.13 uA | | extracted core | met |
-| core: worst unit against the mean, 2.3 V | at most 0.5% | 0.0020% | 0.0021% | 0.0017% | extracted core with resistance | met |
-| core: DRC (KLayout and Magic), LVS | clean, matched | clean, matched | | | drawn layout | met |
-| sequencer bench (Icarus) | 0 failed | 0 of 231,758 checks | | | RTL | met |
-| unknown output bits after reset (Icarus) | 0 | 0 | | | RTL | met |
-| guard trip, clock stopped in STIM | 3 to 8 us | 5.87 us | 7.20 us | 4.63 us | extracted core | met |
-| guard trip, VDD lost in STIM | 3 to 8 us | 5.87 us | 6.69 us | 4.66 us | extracted core | met |
-| load current from 1 us after the trip | at most 1 uA | under 0.0001 uA | under 0.0001 uA | under 0.0001 uA | extracted core | met |
-| VDDA ramp with VDD at 0 V | 0 errors | 0 | 0 | 0 | extracted core | met |
-| model against transistor overshoot, 12 STIM entries | at most 2 pp | 0.48 pp | 0.41 pp | 0.69 pp | model against extracted core | met |
-| model against transistor terminal charge, 12 STIM entries | at most 1 pC | 0.76 pC | 0.87 pC | 0.49 pC | model against extracted core | met |
-| vbp landing by the model, codes 1 to 7 | within 5 mV | +0.99 mV | +3.25 mV | -2.53 mV | model from extracted block runs | met |
-| hoist_seq flow: route violations | 0 | 0 | | | stock OpenROAD flow, sky130hd | met |
-| hoist_seq flow: setup and hold slack, 400 ns clock, 5% derate | at least 0 ns | | setup 196.6 ns, hold 0.978 ns | setup 199.1 ns, hold 0.299 ns | stock OpenROAD flow, sky130hd | met |
+RESULTS_TABLE
 
-The turn-on is read at the DAC's own terminal as well as in the load resistor. The pre-bias lands vbp within 5 mV of its bias at every corner and code, where the first cut's pre-bias overcorrected by 14 to 25 mV and left vbp as far off as no pre-bias at all. A short pulse delivers the charge that its code asks for within 0.64 pC at codes 1, 4 and 7 and every corner, 0.2% of a one-clock pulse at full scale. The terminal charge over the first 5 us of STIM still misses 2 pC at code 7, because it counts the 4.5 ns from the clock edge to the unit current, which the end of STIM returns. That row stays printed, out of reach after three recorded attempts (`doc/design_notes.md`, Terminal charge). The resistor current, which the specification's overshoot row reads, never shows any of this behind the load's 10 pF.
+The turn-on is read at the DAC's own terminal as well as in the load resistor. The pre-bias lands vbp within 5 mV of its bias at every corner and code, where the first cut's pre-bias overcorrected by 14 to 25 mV and left vbp as far off as no pre-bias at all. A short pulse delivers the charge that its code asks for within PULSE_WORST at codes 1, 4 and 7 and every corner, about 0.3% of a one-clock pulse at full scale. The terminal charge over the first 5 us of STIM still misses 2 pC at code 7, because it counts the 4.5 ns from the clock edge to the unit current, which the end of STIM returns. That row stays printed, out of reach after three recorded attempts (`doc/records/terminal_charge`). The resistor current, which the specification's overshoot row reads, never shows any of this behind the load's 10 pF.
 
-Full scale holds 5% over mismatch at every corner. MD runs at 30 uA as three unit fingers, which triples its matching area, and the NMOS pair is 12 um long (design notes, Full scale over mismatch). That raised the quiescent current from 33 uA to 53 uA, within the 60 uA row. `signoff/pending` lists the one row not met. The datasheet (`doc/datasheet.md`) gives every figure with its run, and the Model records (`doc/records`) hold the longer sweeps made through the model.
+Drawing the blocks moved three things. The output switch's PMOS is 140 um, so the switch stays within its 35 mV share of the headroom budget, and two 40 fF capacitors from oen_h return the charge that its wider gate pulls out of the output at switch-on. The NMOS mirror is 20 um long, so each sink holds its ratio within 0.5% at its own drain voltage. The guard has two hold capacitors, each emptied in one clock phase, instead of a timed pulse on every edge, which cut a third of the simulator's time points and draws less current. The vbc step at code 7 is now past the plan's 25 mV budget, because the drawn mirror adds wiring to the cancellation capacitors, and it is left there since it helps the terminal charge (design notes, Every block drawn).
+
+Full scale holds 5% over mismatch at every corner. `signoff/pending` lists the one row not met. The datasheet (`doc/datasheet.md`) gives every figure with its run, and the Model records (`doc/records`) hold the longer sweeps made through the model.
 
 ## Running it
 
 The project needs the tools of the `chip` machine: ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy (and matplotlib for `make records` and `make plots`), and **signoff**, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
 
-Set up and run the main job, a whole pulse at the typical corner (about 16 minutes on the machine of the last runs):
+Set up and run the main job, a whole pulse at the typical corner on the extracted blocks (MAKE_BENCH_TIME):
 
 ```
 make tables size rtl && make bench CORNER=tt VDDA=3.3 TEMP=27 CODE=7

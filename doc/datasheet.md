@@ -110,17 +110,17 @@ As an example, the stim testbench runs a 1 MHz clock with the start taken at 5.5
 
 ## Electrical characteristics
 
-The figures come from the runs below. "Extracted core" means hoist_core as extracted from its layout by Magic with capacitance, simulated with the mirror, output switch, guard and shifters as schematics (junction areas and estimated wire loads), and with hoist_seq in Icarus through d_cosim. signoff's own tables call such rows "met on the schematic" because part of the circuit is a schematic.
+The figures come from the runs below. "Extracted blocks" means every analog block (hoist_mirror, hoist_core, hoist_outsw, hoist_guard and the thirteen hoist_ls) as extracted from its layout by Magic with capacitance, joined by hoist_dac's estimated wire loads, with hoist_seq in Icarus through d_cosim.
 
 | run | command | circuit |
 |---|---|---|
-| S | `signoff run signoff/hoist_stim.toml`, whole, in `.ci/run` on a clean clone of commit e394b9f, SIGNOFF OPEN | extracted core |
-| C | `signoff run signoff/hoist_core.toml` in the same `.ci/run`, SIGNOFF PASS | hoist_core extracted with resistance and capacitance |
-| M | the model bench of run S (`tools/model_bench.py`), which gave the same figures as `make model` at 04:50 UTC | block runs on the extracted core, and the model fitted to them |
+| S | `signoff run signoff/hoist_stim.toml`, whole, in `.ci/run` on a clean clone of commit CI_COMMIT, SIGNOFF OPEN | extracted blocks |
+| B | `signoff run signoff/BLOCK.toml` for each of the five blocks in the same `.ci/run`, each SIGNOFF PASS | the block alone, extracted with resistance and capacitance (core, mirror, output switch) or capacitance (guard, shifter) |
+| M | the model bench of run S (`tools/model_bench.py`) | block runs on the extracted blocks, and the model fitted to them |
 | F | the flow bench of run S (`flow/run.sh`) | hoist_seq through the stock OpenROAD flow |
-| R | `make records` on the parameters of `make model` (04:50 UTC), written to the Model records | the model, and DC runs of the extracted core |
+| R | `make records` (`model/records.py`) on the parameters of run M, written to the Model records | the model, and DC runs of the extracted blocks |
 
-Figures of runs S and C are the printed values rounded to three significant digits (four for the settled current), and those of runs M, F and R are as printed. The min and max columns are the extremes over the three corners, or over the samples or codes named, and typ is the tt value. Where a row is held at one corner only, its figure is in the max column.
+Figures of runs S and B are the printed values rounded to three significant digits (four for the settled current), and those of runs M, F and R are as printed. The min and max columns are the extremes over the slow and fast corners, or over the samples or codes named, and typ is the tt value. Where a row is held at one corner only, its figure is in the max column.
 
 | parameter | conditions | limit | min | typ | max | unit | status | source | run |
 |---|---|---|---|---|---|---|---|---|---|

@@ -429,3 +429,9 @@ The balance bench was reported to cost 1.6 times the codes bench a time point. T
 The model bench costs about 6.4 CPU-minutes a corner (tt, KLU, two runs at a time): the twelve STIM entries 173 s, the six held runs 82 s, the forced-line sweeps 55 s, the mismatch copies 44 s, the operating points 18 s and the unit table 12 s. The planted fault that reran it, vbp_decoupling_mf, edited the mirror's schematic, and with the mirror drawn that slip is caught by the mirror's LVS in seconds (its schematic has one square where the layout has three), so it moved to `signoff/hoist_mirror.toml`. The fault that shows the model's teeth is now a slip in the sizing script, the vbp decoupling given one square, which the layout and the schematic both follow, so only the model's vbp landing can catch it. It still reruns the model bench at every corner. clock_shifter_forced patches hoist_dac, which no block's own bench contains, so it still reruns the three guard_clock runs, each of which now costs about CODES_TT7 like a codes run.
 
 CI_TABLE
+
+## Model mismatch inputs
+
+The model record of full scale over mismatch read 0.74 to 0.88% one sigma where the 40 transistor samples of the full-scale row read 0.94 to 1.11%. Its inputs came from 40 separate copies each of a unit, of MD with its cascodes and of the NMOS pair, and MD carries most of the random error, so the 11% uncertainty of a 40-copy sigma on MD alone was enough to explain it (an earlier run with other seeds had put MD at 0.96 to 1.04%). The model bench now runs 400 copies of MD (in decks of 60, each with its own seed, about 30 s more a corner) and keeps 40 of the unit and of the pair. In the clean-clone CI run (Run time with every block drawn) that gave MD MD_SIGMAS, and the model record (`make records` on that run's parameters) gives REC_SIGMAS.
+
+The 40 transistor samples of the same run read SAMPLE_SIGMAS, so the model is 12% below them at every corner, just outside the 10% that was the aim. The samples themselves scatter that much from one draw to the next: the full-scale bench at tt with two other seed sets (`signoff sim signoff/hoist_stim.toml fullscale --corner tt --samples 40 --seed 1000`, and `--seed 5000`) gave 0.83% and 1.01%, against 1.02% for CI's seeds, and 0.96% over the 120 samples together, 6% above the model's 0.90%. CI draws the same 40 seeds at every corner, so its three corners share one draw's error, which is why the gap is the same at all three. Matching a set of 40 samples to within 10% would need the model to take its inputs from those same samples, which signoff does not pass between benches. This is left open.

@@ -1,7 +1,7 @@
 <!-- Written by `make records` (model/records.py, needs matplotlib). Edit the script, not this file. -->
 # Model records
 
-These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 60 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 04:47 UTC). The last comes from DC block runs of the extracted core that `make records` writes and runs itself under `build/records/`. In both, the mirror, output switch and level shifters are their schematics.
+These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 35 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 12:39 UTC). The last comes from DC block runs of the extracted blocks that `make records` writes and runs itself under `build/records/`. Every analog block is simulated as extracted from its layout.
 
 | corner | process | VDDA | VDD | temperature |
 |---|---|---|---|---|
@@ -11,13 +11,13 @@ These are the HOIST-stim records that take too long for CI. They were made by `m
 
 ## Full scale over mismatch
 
-Each corner has 10,000 dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed 1 at every corner, so a draw is the same die at each corner). The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within 5 % (stretch 2 %), and the random budget is 1.1 % one sigma. The systematic column is the model without mismatch.
+Each corner has 10,000 dies drawn from the model's one-sigma errors of the units, of MD and of the NMOS pair (seed 1 at every corner, so a draw is the same die at each corner). Those errors come from the model bench's mismatch block runs: 40 separate copies of a unit and of the NMOS pair, and 400 of MD with its cascodes, each with its own draw. The full-scale error is the array current at code 7 into the 5 kOhm load against 35 times the reference current of the model's parameters. The specification holds it within 5 % (stretch 2 %), and the random budget is 1.1 % one sigma. The systematic column is the model without mismatch.
 
 | corner | reference | systematic | mean | one sigma | within 5 % | within 2 % | worst draw |
 |---|---|---|---|---|---|---|---|
-| tt | 10.045 uA | +0.54 % | +0.54 % | 0.81 % | 100.00 % | 96.47 % | +3.74 % |
-| slow | 10.038 uA | +0.27 % | +0.27 % | 0.88 % | 100.00 % | 97.14 % | +3.78 % |
-| fast | 10.052 uA | +0.79 % | +0.79 % | 0.74 % | 100.00 % | 95.00 % | +3.71 % |
+| tt | 10.045 uA | +0.34 % | +0.34 % | 0.90 % | 100.00 % | 96.24 % | +3.83 % |
+| slow | 10.038 uA | +0.16 % | +0.16 % | 0.98 % | 100.00 % | 95.69 % | +3.97 % |
+| fast | 10.052 uA | +0.52 % | +0.51 % | 0.83 % | 100.00 % | 96.10 % | +3.72 % |
 
 ![Full-scale error over mismatch at each corner](full_scale.png)
 
@@ -29,8 +29,8 @@ The same dies give endpoint INL and DNL over codes 0 to 7. Each die is represent
 |---|---|---|---|---|---|---|
 | tt | INL | 0.010 | 0.023 | 0.028 | 0.030 | 100.00 % |
 | tt | DNL | 0.009 | 0.017 | 0.020 | 0.029 | 100.00 % |
-| slow | INL | 0.011 | 0.026 | 0.031 | 0.034 | 100.00 % |
-| slow | DNL | 0.010 | 0.019 | 0.023 | 0.032 | 100.00 % |
+| slow | INL | 0.011 | 0.025 | 0.031 | 0.033 | 100.00 % |
+| slow | DNL | 0.010 | 0.019 | 0.022 | 0.032 | 100.00 % |
 | fast | INL | 0.009 | 0.021 | 0.026 | 0.027 | 100.00 % |
 | fast | DNL | 0.008 | 0.016 | 0.019 | 0.027 | 100.00 % |
 
@@ -42,38 +42,38 @@ This is the model's turn-on at each code with the pre-bias in use, into 5 kOhm p
 
 | code | tt charge (pC) | tt landing (mV) | slow charge (pC) | slow landing (mV) | fast charge (pC) | fast landing (mV) |
 |---|---|---|---|---|---|---|
-| 1 | -0.29 | +0.40 | -0.31 | +0.73 | -0.25 | +0.06 |
-| 2 | -0.68 | +0.68 | -0.72 | +1.36 | -0.58 | -0.24 |
-| 3 | -1.08 | +0.87 | -1.18 | +1.90 | -0.90 | -0.53 |
-| 4 | -1.50 | +0.97 | -1.67 | +2.36 | -1.22 | -0.92 |
-| 5 | -1.93 | +0.99 | -2.20 | +2.74 | -1.52 | -1.39 |
-| 6 | -2.37 | +0.94 | -2.75 | +3.07 | -1.81 | -1.93 |
-| 7 | -2.81 | +0.88 | -3.30 | +3.25 | -2.07 | -2.53 |
+| 1 | -0.15 | +0.42 | -0.14 | +0.77 | -0.14 | +0.05 |
+| 2 | -0.52 | +0.75 | -0.54 | +1.46 | -0.46 | -0.18 |
+| 3 | -0.90 | +0.98 | -0.98 | +2.06 | -0.76 | -0.41 |
+| 4 | -1.28 | +1.13 | -1.43 | +2.60 | -1.03 | -0.73 |
+| 5 | -1.65 | +1.21 | -1.90 | +3.06 | -1.27 | -1.11 |
+| 6 | -2.01 | +1.22 | -2.38 | +3.45 | -1.47 | -1.57 |
+| 7 | -2.36 | +1.18 | -2.87 | +3.78 | -1.63 | -2.07 |
 
 ![Terminal charge and vbp landing against code](turn_on.png)
 
 ## Full scale against VDDA and temperature
 
-Each corner's process is run in DC on the extracted core with the mirror, output switch and the twelve level shifters set to STIM at code 7, a 10 uA reference whose rail follows VDDA, and the 5 kOhm load. VDDA is swept from 3.0 to 3.6 V in 50 mV steps at the corner's temperature, and the temperature from -20 to 85 C in 5 C steps at the corner's VDDA. The error is the array current at code 7 against 35 times the reference current that enters iref at the same point, which includes the bench source's 50 MOhm, and the span is its full range over the sweep.
+Each corner's process is run in DC on the extracted core, mirror, output switch and twelve level shifters, set to STIM at code 7, a 10 uA reference whose rail follows VDDA, and the 5 kOhm load. VDDA is swept from 3.0 to 3.6 V in 50 mV steps at the corner's temperature, and the temperature from -20 to 85 C in 5 C steps at the corner's VDDA. The error is the array current at code 7 against 35 times the reference current that enters iref at the same point, which includes the bench source's 50 MOhm, and the span is its full range over the sweep.
 
 | corner | temperature | VDDA 3.0 V | 3.3 V | 3.6 V | span |
 |---|---|---|---|---|---|
-| tt | 27 C | +0.37 % | +0.54 % | +0.69 % | 0.32 % |
-| slow | -20 C | +0.27 % | +0.46 % | +0.62 % | 0.35 % |
-| fast | 85 C | +0.49 % | +0.65 % | +0.79 % | 0.30 % |
+| tt | 27 C | +0.22 % | +0.34 % | +0.44 % | 0.22 % |
+| slow | -20 C | +0.16 % | +0.29 % | +0.40 % | 0.24 % |
+| fast | 85 C | +0.30 % | +0.42 % | +0.52 % | 0.21 % |
 
 | corner | VDDA | -20 C | 25 C | 85 C | span |
 |---|---|---|---|---|---|
-| tt | 3.3 V | +0.50 % | +0.54 % | +0.61 % | 0.11 % |
-| slow | 3.0 V | +0.27 % | +0.33 % | +0.41 % | 0.14 % |
-| fast | 3.6 V | +0.70 % | +0.73 % | +0.79 % | 0.09 % |
+| tt | 3.3 V | +0.32 % | +0.34 % | +0.38 % | 0.06 % |
+| slow | 3.0 V | +0.16 % | +0.19 % | +0.24 % | 0.08 % |
+| fast | 3.6 V | +0.47 % | +0.48 % | +0.52 % | 0.05 % |
 
 At each corner's own VDDA and temperature, the DC run is compared below with the model's systematic full scale, each against its own reference current. The DC run is also given against the nominal 10 uA.
 
 | corner | DC reference | DC error | DC error against 10 uA | model reference | model error |
 |---|---|---|---|---|---|
-| tt | 10.045 uA | +0.541 % | +0.994 % | 10.045 uA | +0.541 % |
-| slow | 10.038 uA | +0.270 % | +0.650 % | 10.038 uA | +0.270 % |
-| fast | 10.052 uA | +0.790 % | +1.316 % | 10.052 uA | +0.790 % |
+| tt | 10.045 uA | +0.341 % | +0.794 % | 10.045 uA | +0.341 % |
+| slow | 10.038 uA | +0.157 % | +0.539 % | 10.038 uA | +0.157 % |
+| fast | 10.052 uA | +0.516 % | +1.042 % | 10.052 uA | +0.516 % |
 
 ![Full-scale error against VDDA and temperature](supply_temperature.png)
