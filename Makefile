@@ -58,8 +58,11 @@ build/layout/%.gds: layout/%.tcl spice/%.spice spice/hoist_sizes.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl
 	test -s $@
 
+# in the order of the block table
+PICTURE = $(patsubst %,build/layout/%.gds,hoist_core hoist_mirror hoist_guard hoist_outsw hoist_ls)
+
 doc/blocks.png: $(GDS) layout/plot_blocks.py
-	$(KLAYOUT_PYTHON) layout/plot_blocks.py $(GDS) --out $@
+	$(KLAYOUT_PYTHON) layout/plot_blocks.py $(PICTURE) --out $@
 
 flow:
 	bash flow/run.sh

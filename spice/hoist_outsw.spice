@@ -9,8 +9,8 @@ Xop iarr oen_hb iout vdda sky130_fd_pr__pfet_g5v0d10v5 W={osw_p_w} L=0.5 ad={osw
 * overlap, which the units must then replace. oen_h rises at the same edge and puts it back on
 * both sides, as the overlap takes it. All of it on iout lands a nanosecond early, and into 5 kOhm
 * alone that read as an 80% spike at code 1.
-Xkick iout oen_h sky130_fd_pr__cap_mim_m3_1 W=4.45 L=4.45 $ 40 fF, with Xkickb +0.2 pC at slow, code 4
-Xkickb iarr oen_h sky130_fd_pr__cap_mim_m3_1 W=4.45 L=4.45 $ 40 fF
+Xkick iout oen_h sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 $ 30 fF, with Xkickb +0.15 pC at slow, code 4
+Xkickb iarr oen_h sky130_fd_pr__cap_mim_m3_1 W=3.85 L=3.85 $ 30 fF
 
 * iarr clamp, released with the short one clock before STIM
 * Released by shtn rather than oen, it is open before the unit switches close, so it takes no share of

@@ -29,7 +29,7 @@ The analog rail VDDA is 3.3 V (3.0 to 3.6 V) on g5v0d10v5 devices, the sequencer
 | hoist_mirror | `spice/hoist_mirror.spice` | NMOS input diode, MD's 30 uA sink and the 10 uA sinks at L = 20 um, stacked replicas setting vbc (units) and vbcd (MD cascode), vbc kick cancellation capacitors on the pre-bias segments, 1 uA guard bias, vbp and vbc decoupling, drawn by `layout/hoist_mirror.tcl` |
 | hoist_prebias | `spice/hoist_prebias.spice` | replica of the MD branch in segments of one, two and four unit shares, joined to the vbp diode node during setup |
 | hoist_array | `spice/hoist_array.spice` | seven units of five M1 and M2 finger pairs, M2 gate switched to vbc by a transmission gate or pulled to VDDA, dummy fingers |
-| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate (PMOS 140 um, NMOS 30 um) with an 80 fF capacitor from oen_h that returns the PMOS gate's kick, NMOS short closed while shtn_h is low, iarr clamp released with the short, drawn by `layout/hoist_outsw.tcl` |
+| hoist_outsw | `spice/hoist_outsw.spice` | output transmission gate (PMOS 140 um, NMOS 30 um) with two 40 fF capacitors from oen_h to iarr and iout that return the PMOS gate's kick, NMOS short closed while shtn_h is low, iarr clamp released with the short, drawn by `layout/hoist_outsw.tcl` |
 | hoist_guard | `spice/hoist_guard.spice` | clock-present detector with two 1 pF hold capacitors, each emptied in one clock phase and charged by a leak from ibg, force high at power-up and 3 to 8 us after the last clock edge, drawn by `layout/hoist_guard.tcl` |
 | hoist_ls | `spice/hoist_ls.spice` | cross-coupled 1.8 V to VDDA shifter, force drives out low, drawn by `layout/hoist_ls.tcl` as one cell that hoist_dac places thirteen times |
 | hoist_core | `spice/hoist_core.spice` | MD branch (three unit fingers at 30 uA, each diode-connected through its cascode, setting vbp), array and pre-bias, drawn by `layout/hoist_core.tcl` |

@@ -23,10 +23,10 @@ hoist_array and hoist_prebias, with the diode branch MD that sets vbp, form hois
 | block | contents |
 |---|---|
 | hoist_mirror | NMOS input diode, the 30 uA MD sink and the 10 uA sinks in 1 uA fingers at L = 20 um, the stacked replicas that set vbc (units) and vbcd (MD cascode), the vbc cancellation capacitors, the 1 uA guard bias ibg, 5.4 pF decoupling on vbp and on vbc, 331.4 um by 123.5 um |
-| hoist_core | MD (three unit fingers at 30 uA, each with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 149.4 um by 65.9 um |
+| hoist_core | MD (three unit fingers at 30 uA, each with its cascode, diode-connected at vbp), the array and the pre-bias replica, common-centroid with dummies, 149.4 um by 66.0 um |
 | hoist_array | seven units of five M1 and M2 finger pairs, each M2 gate taken to vbc by a transmission gate or pulled to VDDA |
 | hoist_prebias | replica shares of the MD branch in segments of one, two and four unit shares, joined to vbp in setup |
-| hoist_outsw | output transmission gate from iarr to iout (PMOS 140 um, NMOS 30 um), an 80 fF capacitor from oen_h to iout that returns the PMOS gate's kick, NMOS short from iout to ground, iarr clamp, 15.2 um by 22.9 um |
+| hoist_outsw | output transmission gate from iarr to iout (PMOS 140 um, NMOS 30 um), two 40 fF capacitors from oen_h to iarr and iout that return the PMOS gate's kick, NMOS short from iout to ground, iarr clamp, 15.2 um by 22.9 um |
 | hoist_guard | clock-present detector that drives force high 3 to 8 us after the last clock edge, with two 1 pF hold capacitors, each emptied in one clock phase, 75.8 um by 60.4 um |
 | hoist_ls | cross-coupled 1.8 V to VDDA shifter whose output goes low when force is high, 13.4 um by 16.8 um, placed thirteen times |
 | hoist_seq | pulse sequencer, sky130_fd_sc_hd |
@@ -216,12 +216,12 @@ The architecture, seven thermometer units with a pre-biased gate line, comes fro
 - The output has a clamp. iarr floated near 2 V with the output off, and closing the output switch dumped it into the load (2.85 mA for about 1 ns at tt in the first cut). An NMOS now holds iarr at ground while the short is closed.
 - The NMOS mirror is long. The input diode, the sinks and the guard bias are matched 1 uA fingers at L = 20 um, which sets the random full-scale error of the NMOS pair and its VDS error. With L = 4 um the fast corner gave +2.12% full scale, past the 2% stretch row, and at L = 12 um a sink 1.4 V above the diode's drain voltage read 0.68% off its ratio at the fast corner, past the mirror's own 0.5% row.
 - MD runs at three times the reference, as three unit fingers at 30 uA with a 30 uA sink. A single finger at 10 uA left about one die in a hundred past 5% full scale. Series strings of unit fingers read 6 to 10 points high, and longer fingers grew the turn-on kick with the area, so MD takes more current instead. The quiescent current rises by 20 uA, and vbp recovers from the turn-on three times as fast.
-- The output switch's PMOS is 140 um, so the switch drops at most 35 mV at 350 uA at VDDA - 0.7 V, the headroom budget's share (60 um dropped 62 mV at the slow corner). An 80 fF capacitor from oen_h to iout returns the charge that the wider gate pulls out of the output at switch-on.
+- The output switch's PMOS is 140 um, so the switch drops at most 35 mV at 350 uA at VDDA - 0.7 V, the headroom budget's share (60 um dropped 62 mV at the slow corner). Two 40 fF capacitors from oen_h, one to iarr and one to iout, return the charge that the wider gate pulls out of both at switch-on.
 - The clock guard has no timed pulse. Two hold capacitors are each emptied in one clock phase, so every clock edge is one event for the simulator and for the circuit, and the guard draws less current than the pulsed one.
 - oen falls one clock after the units, so the units' turn-off tail and the charge on iarr reach the electrode. With oen falling with the units, a 20 us pulse at code 7 delivered 3.3 pC less than its settled current times its length at the slow corner.
 - The M2 gate switch to vbc is a transmission gate, because vbc is near 1.3 V at the slow corner and a PMOS whose well is at VDDA cannot pass it.
 - M1 is 2 um long and M2 1 um. With 1 um and 0.5 um the compliance bench gave 2.8% droop. Every unit is five fingers of exactly the MD finger, because one wide device fell into another bin of the kit's model and came out 6% low.
-- The pre-bias share is sized from switch-on transients of the whole DAC at tt, ss and ff (`make size`) and takes the middle of the three, 2.66% of MD's three fingers. A share sized from one unit's charge overcorrected by 14 to 25 mV.
+- The pre-bias share is sized from switch-on transients of the drawn blocks, extracted, at tt, ss and ff (`make size`) and takes the middle of the three, 2.39% of MD's three fingers. A share sized from one unit's charge overcorrected by 14 to 25 mV.
 - SHORT lasts the longer of 100 clocks and the STIM before it, and the short stays closed in IDLE, because the electrode discharges through the tissue resistance and 100 clocks would return too little of a long pulse's charge.
 
 ## Stability and start-up

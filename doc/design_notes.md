@@ -378,7 +378,7 @@ The row sink_match holds each sink against its ratio to the reference at its own
 
 The switch drop row (at most 35 mV at 350 uA, output at 0 V and at VDDA - 0.7 V) failed with the 60 um PMOS: 61.6 mV at VDDA - 0.7 V at the slow corner on the schematic, where only the PMOS conducts. The PMOS is now 140 um (seven 20 um fingers), and the NMOS 30 um (three 10 um fingers), since two 15 um fingers gave a single iout column and 44.7 mV at 0 V, fast. The row is held at every corner, because the 0 V end is worst at fast (85 C) and the top end at slow.
 
-The wider PMOS cost terminal charge. Its gate falls from VDDA at the STIM edge and pulls about 0.2 pC out of iarr and iout through its overlap, which the units must then replace, so at slow, code 4 the terminal charge moved from -1.91 pC to -2.09 pC against the 2 pC row (codes deck with the schematic switch, the 60 um and the 140 um PMOS, everything else alike). An 80 fF MIM from oen_h to iout, which rises at the same edge, puts the charge back: -1.87 pC with it, and -3.20 against -3.32 pC at tt, code 7. At the turn-off it takes the same charge out again, inside the whole-pulse window.
+The wider PMOS cost terminal charge. Its gate falls from VDDA at the STIM edge and pulls about 0.2 pC out of iarr and iout through its overlap, which the units must then replace, so at slow, code 4 the terminal charge moved from -1.91 pC to -2.09 pC against the 2 pC row (codes deck with the schematic switch, the 60 um and the 140 um PMOS, everything else alike). Capacitors from oen_h, which rises at the same edge, put the charge back. One 80 fF square on iout gave -1.87 pC, but all of its charge lands on iout about a nanosecond before the PMOS takes its own, and into 5 kOhm alone that read as an 80% spike at code 1. The model followed it to within 3% of its height, which at slow was still 2.94 points of overshoot error against the model_overshoot row's 2 (first clean-clone CI run of this change). Split into 40 fF on iarr and 40 fF on iout, as the overlap takes the charge, the spike fell to 58% and the slow-corner error to 1.84 points in the same entry case, and the terminal charge at slow, code 4 to -1.86 pC (codes deck, extracted blocks). An iarr clamp driven by oen_hb instead of shtn_hb, so that it would hold iarr through the kick, was tried in the model bench's entry decks and took unit current instead: -1.75 pC against -1.68 pC at code 4. At the turn-off the capacitors take the same charge out again, inside the whole-pulse window.
 
 ### hoist_guard
 
@@ -422,7 +422,7 @@ A clean-clone CI of the last landing took 239 CPU-minutes of user time (3025 s o
 | KLU, shifter and output switch drawn, the new guard | 161 s | 8,431 | |
 | every block drawn, shifter with one finger a device, new guard | CODES_TT7 | | the case recorded with the CI time below |
 
-Every deck now sets `.option klu`, and so do the model bench's and `make size`'s own decks. Device bypass saves another 12% but moves the turn-on figures by more than their rows' margins, so it is not used. What is left at each clock edge is about 30 time points while the hd clock buffer and the clock shifter switch, at steps of 20 to 50 ps, and about 20 more while the step grows back to its 100 ns limit. Those are the clock path's own edges, which the benches must keep, since every shifter input sees a real driver.
+Every transient deck now sets `.option klu`, and so do the transients of the model bench and of `make size`. The operating-point decks do not. With KLU in the core's own bench, which turns each unit off in turn by `alter` and repeats the operating point, ngspice fell back to its transient operating point at the fast corner and settled in a wrong state: the worst unit read 24.4% off the mean, against 0.0019% without KLU (`signoff sim signoff/hoist_core.toml core_units --corner fast`). The full-scale bench and the model bench's operating points, DC sweeps and mismatch copies run without it too. Device bypass saves another 12% but moves the turn-on figures by more than their rows' margins, so it is not used. What is left at each clock edge is about 30 time points while the hd clock buffer and the clock shifter switch, at steps of 20 to 50 ps, and about 20 more while the step grows back to its 100 ns limit. Those are the clock path's own edges, which the benches must keep, since every shifter input sees a real driver.
 
 The balance bench was reported to cost 1.6 times the codes bench a time point. That was not found here. The codes deck with the balance load (100 nF in series) took 52,820 Newton iterations for 13,078 points against 52,747 for 13,069, and 12% more CPU, and the whole balance run at the slow corner (KLU, 153 us) took 612 s for 41,573 points (29,617 accepted, 4.0 iterations a point), 14.7 ms a point against 12.5 ms for the codes run at tt. Its cost is its length: three times the codes run's clock edges.
 
