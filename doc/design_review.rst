@@ -274,7 +274,7 @@ ff, 85 C to 6.78 us at ss, -20 C, both stop levels, 10% and 90% duty at
 reference step (iref within 1% in 0.85 us at ss, -20 C). The kick capacitor was
 first drawn as one 80 fF square on iout, which put an 80% spike on code 1 into
 5 kOhm alone and moved the model's overshoot error to 2.94 points at slow,
-before this round. It is now split between iarr and iout.
+before this round. It is now split between iarr and iout, 30 fF on each.
 
 .. list-table::
    :header-rows: 1

@@ -201,9 +201,9 @@ def plot_turn_on(corner, transistors, models, path, run):
         axes.grid(True, lw=0.4, alpha=0.5)
     handles = [Line2D([], [], color=CODE_COLOURS[code], lw=1.2) for code in TURN_ON_CODES]
     handles += [Line2D([], [], color="0.2", lw=1.2), Line2D([], [], color="0.2", lw=1.2, ls="--")]
-    labels = [f"code {code}" for code in TURN_ON_CODES] + ["extracted core", "model"]
+    labels = [f"code {code}" for code in TURN_ON_CODES] + ["extracted blocks", "model"]
     top.legend(handles, labels, ncol=5, fontsize=8, loc="upper center")
-    save(figure, path, f"Extracted core (solid) and model (dashed), model bench of {run}, {corner}")
+    save(figure, path, f"Extracted blocks (solid) and model (dashed), model bench of {run}, {corner}")
 
 
 def plot_compliance(curve, path, run):
@@ -220,7 +220,7 @@ def plot_compliance(curve, path, run):
     axes.set_ylabel("output current (uA)")
     axes.grid(True, lw=0.4, alpha=0.5)
     axes.legend(fontsize=8, loc="lower left")
-    save(figure, path, f"Extracted core, compliance bench of {run}, {COMPLIANCE_CORNER}")
+    save(figure, path, f"Extracted blocks, compliance bench of {run}, {COMPLIANCE_CORNER}")
 
 
 def plot_linearity(errors, full_scale, path, run):
@@ -243,7 +243,7 @@ def plot_linearity(errors, full_scale, path, run):
     mean, sigma = full_scale
     top.text(0.99, 0.95, f"code 7 current {mean / MICRO:.1f} uA mean, {sigma:.2f}% one sigma",
              transform=top.transAxes, ha="right", va="top", fontsize=8)
-    save(figure, path, f"Extracted core, linearity bench of {run}, {LINEARITY_CORNER}")
+    save(figure, path, f"Extracted blocks, linearity bench of {run}, {LINEARITY_CORNER}")
 
 
 # Main

@@ -170,9 +170,9 @@ The terminal charge over the first 5 us still reads -3.00 pC (tt), -3.73 pC (slo
 
 ## Core layout
 
-hoist_core (MD branch, unit array and pre-bias replica) is drawn by `layout/hoist_core.tcl`, a Magic batch script that places the kit's device generators and draws every strap explicitly. It reads the sizes from `spice/hoist_sizes.spice` at every run, so a new `make size` only needs `make layout`, which draws the core into `build/layout/hoist_core.gds`, plots `doc/hoist_core.png` and runs `signoff run signoff/hoist_core.toml`. The block is 149.4 um by 66.3 um.
+hoist_core (MD branch, unit array and pre-bias replica) is drawn by `layout/hoist_core.tcl`, a Magic batch script that places the kit's device generators and draws every strap explicitly. It reads the sizes from `spice/hoist_sizes.spice` at every run, so a new `make size` only needs `make layout`, which draws every block (the core into `build/layout/hoist_core.gds`), plots `doc/blocks.png` and runs each block's own sign-off. The block is 149.4 um by 66.0 um.
 
-![hoist_core](hoist_core.png)
+The core is the first block of `doc/blocks.png` (Every block drawn, below).
 
 ### Arrangement
 
@@ -364,21 +364,25 @@ Each analog block is drawn by a short Magic script under `layout/` (`make gds` w
 
 ![the drawn blocks](blocks.png)
 
-| block | size | its own row | figures (extracted, SIGNOFF_RUN) | planted fault, caught by |
+| block | size | its own row | figures at tt, slow, fast (extracted, `signoff run signoff/BLOCK.toml` in the `.ci/run` of commit 8f68133) | planted faults, caught by |
 |---|---|---|---|---|
-BLOCK_TABLE
+| hoist_mirror | 331.4 by 123.6 um | sink_match: MD's sink, the vbc and vbcd sinks and ibg against their ratio to the reference at their own drain voltages, at most 0.5% (resistance) | 0.326%, 0.220%, 0.431% | mirror_vbcd_column (LVS: vbc and vbcd shorted), vbp_decoupling_mf (LVS: one square in the schematic, three drawn) |
+| hoist_core | 149.4 by 66.0 um | unit_match: worst unit against the mean, at most 0.5% (resistance) | 0.0020%, 0.0020%, 0.0018% | md_cascode_gate_line (LVS) |
+| hoist_outsw | 15.2 by 22.9 um | switch_drop: 350 uA from iarr to iout, output at 0 V and at VDDA - 0.7 V, at most 35 mV (resistance) | 28.3, 31.1, 30.4 mV | outsw_iout_strap_narrow (switch_drop, 1.41 to 1.57 V) |
+| hoist_guard | 75.8 by 60.4 um | trip_time: 3 to 8 us after the last clock edge, stopped high and low | 4.92 and 4.85, 6.28 and 6.22, 3.72 and 3.65 us | hold_cap_on_one_track (LVS: one hold capacitor) |
+| hoist_ls | 13.4 by 16.8 um | ls_delay at most 10 ns and ls_forced at most 0.3 V, slow corner | 8.10 ns, 0.57 mV (slow) | ls_force_pad_column (LVS: force shorted to y) |
 
 ### hoist_mirror
 
 The bank holds the input diode (10 fingers), MD's sink (30), the vbc and vbcd sinks (10 each) and ibg (1), every one the same finger, in five rows of fifteen with a dummy at each row end. Every net is point-symmetric about the centre. ibg, the only single finger, takes the centre, and the input diode and MD's sink take the forty places nearest it, so the ratio that sets full scale is matched first. Each finger's source lands on a metal2 strap over its row, and a metal3 column over every finger column joins the straps to one bus. The PMOS replicas sit in one well beside the bank, and the MIM capacitors (six 30 um squares, the vbcd square and the seven kick squares) above it.
 
-The row sink_match holds each sink against its ratio to the reference at its own drain voltage within 0.5%, extracted with resistance. At L = 12 um it missed at tt (0.51%) and fast (0.68%) on the schematic and the extraction alike. The diode sits near 1 V and the sinks at 1.35 to 2.49 V, and with every drain held at the diode's voltage all four errors fell below 1e-4%, so the drawn straps were not the cause. The bank is now 20 um long (W = 6.1 um a finger), which gives SINK_FIGURES. This also lowers the systematic full-scale error, since MD's sink carries most of it, and the NMOS pair's share of the random error. The bench's operating voltages (vbp, vbc, vbcd and ibg's drain at each corner) were read from an operating point of the schematic mirror, core, output switch and guard with every unit on and the output at 2.3 V.
+The row sink_match holds each sink against its ratio to the reference at its own drain voltage within 0.5%, extracted with resistance. At L = 12 um it missed at tt (0.51%) and fast (0.68%) on the schematic and the extraction alike. The diode sits near 1 V and the sinks at 1.35 to 2.49 V, and with every drain held at the diode's voltage all four errors fell below 1e-4%, so the drawn straps were not the cause. The bank is now 20 um long (W = 6.1 um a finger), which gives 0.326% (tt), 0.220% (slow) and 0.431% (fast) (`.ci/run` of commit 8f68133). This also lowers the systematic full-scale error, since MD's sink carries most of it, and the NMOS pair's share of the random error. The bench's operating voltages (vbp, vbc, vbcd and ibg's drain at each corner) were read from an operating point of the schematic mirror, core, output switch and guard with every unit on and the output at 2.3 V.
 
 ### hoist_outsw
 
 The switch drop row (at most 35 mV at 350 uA, output at 0 V and at VDDA - 0.7 V) failed with the 60 um PMOS: 61.6 mV at VDDA - 0.7 V at the slow corner on the schematic, where only the PMOS conducts. The PMOS is now 140 um (seven 20 um fingers), and the NMOS 30 um (three 10 um fingers), since two 15 um fingers gave a single iout column and 44.7 mV at 0 V, fast. The row is held at every corner, because the 0 V end is worst at fast (85 C) and the top end at slow.
 
-The wider PMOS cost terminal charge. Its gate falls from VDDA at the STIM edge and pulls about 0.2 pC out of iarr and iout through its overlap, which the units must then replace, so at slow, code 4 the terminal charge moved from -1.91 pC to -2.09 pC against the 2 pC row (codes deck with the schematic switch, the 60 um and the 140 um PMOS, everything else alike). Capacitors from oen_h, which rises at the same edge, put the charge back. One 80 fF square on iout gave -1.87 pC, but all of its charge lands on iout about a nanosecond before the PMOS takes its own, and into 5 kOhm alone that read as an 80% spike at code 1. The model followed it to within 3% of its height, which at slow was still 2.94 points of overshoot error against the model_overshoot row's 2 (first clean-clone CI run of this change). Split into 40 fF on iarr and 40 fF on iout, as the overlap takes the charge, the spike fell to 58% and the slow-corner error to 1.84 points in the same entry case, and the terminal charge at slow, code 4 to -1.86 pC (codes deck, extracted blocks). An iarr clamp driven by oen_hb instead of shtn_hb, so that it would hold iarr through the kick, was tried in the model bench's entry decks and took unit current instead: -1.75 pC against -1.68 pC at code 4. At the turn-off the capacitors take the same charge out again, inside the whole-pulse window.
+The wider PMOS cost terminal charge. Its gate falls from VDDA at the STIM edge and pulls about 0.2 pC out of iarr and iout through its overlap, which the units must then replace, so at slow, code 4 the terminal charge moved from -1.91 pC to -2.09 pC against the 2 pC row (codes deck with the schematic switch, the 60 um and the 140 um PMOS, everything else alike). Capacitors from oen_h, which rises at the same edge, put the charge back. One 80 fF square on iout gave -1.87 pC, but all of its charge lands on iout about a nanosecond before the PMOS takes its own, and into 5 kOhm alone that read as an 80% spike at code 1. The model followed it to within 3% of its height, which at slow was still 2.94 points of overshoot error against the model_overshoot row's 2 (first clean-clone CI run of this change). Split into 40 fF on iarr and 40 fF on iout, as the overlap takes the charge, the spike fell to 58% at slow and the terminal charge at slow, code 4 was -1.86 pC (codes deck, extracted blocks), but the next clean-clone CI run found the spike at 93% at the fast corner and the model 2.14 points below it. The capacitors are now 30 fF each: the model's worst overshoot error is 0.83 points (tt) and 0.77 points (fast) in the model bench (`signoff sim signoff/hoist_stim.toml model`), and the terminal charge at slow, code 4 is -1.91 pC. An iarr clamp driven by oen_hb instead of shtn_hb, so that it would hold iarr through the kick, was tried in the model bench's entry decks and took unit current instead: -1.75 pC against -1.68 pC at code 4. At the turn-off the capacitors take the same charge out again, inside the whole-pulse window.
 
 ### hoist_guard
 
@@ -392,7 +396,7 @@ The shifter is one cell, which hoist_dac places thirteen times. It was first dra
 
 ### Share sized on the extracted blocks
 
-`make size` now runs its switch-on transients on the drawn blocks as signoff extracts them (`signoff extract signoff/hoist_stim.toml`, capacitance), and tries each trial share by redrawing the core's share devices at the trial width in the extracted netlist, with their junction areas scaled. It draws the blocks from the fixed sizes first (`make gds`), so a change of those is drawn before the share is sized. The typed wire loads of the 41-column core are gone. The share came out at SHARE_TEXT. The core drawn at one share extracts a little differently from one drawn at the next, so the first two runs moved the share by one 10 nm step before it repeated itself, and the committed file is the one that repeats.
+`make size` now runs its switch-on transients on the drawn blocks as signoff extracts them (`signoff extract signoff/hoist_stim.toml`, capacitance), and tries each trial share by redrawing the core's share devices at the trial width in the extracted netlist, with their junction areas scaled. It draws the blocks from the fixed sizes first (`make gds`), so a change of those is drawn before the share is sized. The typed wire loads of the 41-column core are gone. The share came out at 2.38% of MD's three fingers (3.05 um wide), centred between 2.28% (tt), 1.89% (ss) and 2.87% (ff), where the typed loads had given 2.66%, and the switch-on transient lands vbp at +0.5, +1.8 and -2.7 mV with it (header of `spice/hoist_sizes.spice`). The core drawn at one share extracts a little differently from one drawn at the next, so the first two runs moved the share by one 10 nm step before it repeated itself, and the committed file is the one that repeats.
 
 ### Layout failures met
 
@@ -420,18 +424,41 @@ A clean-clone CI of the last landing took 239 CPU-minutes of user time (3025 s o
 | KLU, shifter and output switch drawn, the shifter's 8 um devices as 2 um fingers | 221 s | 12,123 | |
 | the same with the schematic shifter | 170 s | 13,081 | a drawn finger costs as much as a device |
 | KLU, shifter and output switch drawn, the new guard | 161 s | 8,431 | |
-| every block drawn, shifter with one finger a device, new guard | CODES_TT7 | | the case recorded with the CI time below |
+| every block drawn, shifter with one finger a device, new guard, as committed (commit 8f68133) | 144 s | (6,999) | the case recorded with the CI time below, `signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine |
 
 Every transient deck now sets `.option klu`, and so do the transients of the model bench and of `make size`. The operating-point decks do not. With KLU in the core's own bench, which turns each unit off in turn by `alter` and repeats the operating point, ngspice fell back to its transient operating point at the fast corner and settled in a wrong state: the worst unit read 24.4% off the mean, against 0.0019% without KLU (`signoff sim signoff/hoist_core.toml core_units --corner fast`). The full-scale bench and the model bench's operating points, DC sweeps and mismatch copies run without it too. Device bypass saves another 12% but moves the turn-on figures by more than their rows' margins, so it is not used. What is left at each clock edge is about 30 time points while the hd clock buffer and the clock shifter switch, at steps of 20 to 50 ps, and about 20 more while the step grows back to its 100 ns limit. Those are the clock path's own edges, which the benches must keep, since every shifter input sees a real driver.
 
 The balance bench was reported to cost 1.6 times the codes bench a time point. That was not found here. The codes deck with the balance load (100 nF in series) took 52,820 Newton iterations for 13,078 points against 52,747 for 13,069, and 12% more CPU, and the whole balance run at the slow corner (KLU, 153 us) took 612 s for 41,573 points (29,617 accepted, 4.0 iterations a point), 14.7 ms a point against 12.5 ms for the codes run at tt. Its cost is its length: three times the codes run's clock edges.
 
-The model bench costs about 6.4 CPU-minutes a corner (tt, KLU, two runs at a time): the twelve STIM entries 173 s, the six held runs 82 s, the forced-line sweeps 55 s, the mismatch copies 44 s, the operating points 18 s and the unit table 12 s. The planted fault that reran it, vbp_decoupling_mf, edited the mirror's schematic, and with the mirror drawn that slip is caught by the mirror's LVS in seconds (its schematic has one square where the layout has three), so it moved to `signoff/hoist_mirror.toml`. The fault that shows the model's teeth is now a slip in the sizing script, the vbp decoupling given one square, which the layout and the schematic both follow, so only the model's vbp landing can catch it. It still reruns the model bench at every corner. clock_shifter_forced patches hoist_dac, which no block's own bench contains, so it still reruns the three guard_clock runs, each of which now costs about CODES_TT7 like a codes run.
+The model bench costs about 6.4 CPU-minutes a corner (tt, KLU, two runs at a time): the twelve STIM entries 173 s, the six held runs 82 s, the forced-line sweeps 55 s, the mismatch copies 44 s, the operating points 18 s and the unit table 12 s. The planted fault that reran it, vbp_decoupling_mf, edited the mirror's schematic, and with the mirror drawn that slip is caught by the mirror's LVS in seconds (its schematic has one square where the layout has three), so it moved to `signoff/hoist_mirror.toml`. The fault that shows the model's teeth is now a slip in the sizing script, the vbp decoupling given one square, which the layout and the schematic both follow, so only the model's vbp landing can catch it. It still reruns the model bench at every corner. clock_shifter_forced patches hoist_dac, which no block's own bench contains, so it still reruns the three guard_clock runs, each of which now costs about as much as a codes run.
 
-CI_TABLE
+The CPU time of the CI run of commit 8f68133 (`time bash .ci/run` on a clean clone with an empty HOME and a read-only copy of the shared folder, 2026-12-21) by configuration, and by bench of hoist_stim as the sum of its runs' wall times while eight ran side by side (the model bench runs two simulations at a time, so its CPU time is up to twice its figure). The planted faults of hoist_stim took 614 s of wall time on top.
+
+| configuration or bench | runs | time |
+|---|---|---|
+| `signoff run signoff/hoist_core.toml`, whole | | 2.0 CPU-minutes of user time (77 s wall) |
+| `signoff run signoff/hoist_guard.toml`, whole | | 1.0 CPU-minutes of user time (21 s wall) |
+| `signoff run signoff/hoist_ls.toml`, whole | | 0.3 CPU-minutes of user time (11 s wall) |
+| `signoff run signoff/hoist_mirror.toml`, whole | | 1.6 CPU-minutes of user time (47 s wall) |
+| `signoff run signoff/hoist_outsw.toml`, whole | | 0.4 CPU-minutes of user time (16 s wall) |
+| `signoff run signoff/hoist_stim.toml`, whole | | 144.7 CPU-minutes of user time (1973 s wall) |
+| hoist_stim bench stim | 3 | 47.8 minutes summed over its runs |
+| hoist_stim bench codes | 9 | 26.1 minutes summed over its runs |
+| hoist_stim bench model | 3 | 22.2 minutes summed over its runs |
+| hoist_stim bench balance | 1 | 9.4 minutes summed over its runs |
+| hoist_stim bench guard_clock | 3 | 6.9 minutes summed over its runs |
+| hoist_stim bench guard_supply | 3 | 6.1 minutes summed over its runs |
+| hoist_stim bench fullscale | 120 | 4.9 minutes summed over its runs |
+| hoist_stim bench flow | 1 | 4.8 minutes summed over its runs |
+| hoist_stim bench linearity | 40 | 3.0 minutes summed over its runs |
+| hoist_stim bench compliance | 1 | 1.3 minutes summed over its runs |
+| hoist_stim bench guard_powerup | 3 | 0.3 minutes summed over its runs |
+| hoist_stim bench logic | 1 | 0.1 minutes summed over its runs |
+
+On this machine one codes run at tt, code 7 takes 144 s of user time alone (the table above), against 243 s for the same run of the last landing on the machine of the review, before KLU. The CI time moves with what else the machine does: the run of commit 68fa151, the same benches with 40 fF kick capacitors, took 1586 s and 123.5 CPU-minutes of user time with nothing else running through its sign-off rows, and the run of commit 8f68133 took 2350 s and 161.3 CPU-minutes while a `make bench` (11.8 CPU-minutes) and the datasheet plots ran beside it. CLEAN_RUN
 
 ## Model mismatch inputs
 
-The model record of full scale over mismatch read 0.74 to 0.88% one sigma where the 40 transistor samples of the full-scale row read 0.94 to 1.11%. Its inputs came from 40 separate copies each of a unit, of MD with its cascodes and of the NMOS pair, and MD carries most of the random error, so the 11% uncertainty of a 40-copy sigma on MD alone was enough to explain it (an earlier run with other seeds had put MD at 0.96 to 1.04%). The model bench now runs 400 copies of MD (in decks of 60, each with its own seed, about 30 s more a corner) and keeps 40 of the unit and of the pair. In the clean-clone CI run (Run time with every block drawn) that gave MD MD_SIGMAS, and the model record (`make records` on that run's parameters) gives REC_SIGMAS.
+The model record of full scale over mismatch read 0.74 to 0.88% one sigma where the 40 transistor samples of the full-scale row read 0.94 to 1.11%. Its inputs came from 40 separate copies each of a unit, of MD with its cascodes and of the NMOS pair, and MD carries most of the random error, so the 11% uncertainty of a 40-copy sigma on MD alone could explain much of it (an earlier run with other seeds had put MD at 0.96 to 1.04%). The model bench now runs 400 copies of MD (in decks of 60, each with its own seed, about 30 s more a corner) and keeps 40 of the unit and of the pair. In the `.ci/run` of commit 8f68133 that gave MD 0.84% (tt), 0.92% (slow) and 0.78% (fast), and the model record (`model/records.py` on that run's parameters, the Model records) gives 0.899%, 0.979% and 0.830% of full scale. The 40 transistor samples of the same run read 0.869%, 0.940% and 0.807%, so the model is 3 to 4% above them at every corner.
 
-The 40 transistor samples of the same run read SAMPLE_SIGMAS, so the model is 12% below them at every corner, just outside the 10% that was the aim. The samples themselves scatter that much from one draw to the next: the full-scale bench at tt with two other seed sets (`signoff sim signoff/hoist_stim.toml fullscale --corner tt --samples 40 --seed 1000`, and `--seed 5000`) gave 0.83% and 1.01%, against 1.02% for CI's seeds, and 0.96% over the 120 samples together, 6% above the model's 0.90%. CI draws the same 40 seeds at every corner, so its three corners share one draw's error, which is why the gap is the same at all three. Matching a set of 40 samples to within 10% would need the model to take its inputs from those same samples, which signoff does not pass between benches. This is left open.
+The first clean-clone run of this change had put `.option klu` in the full-scale bench's operating point too, and its 40 samples then read 1.02%, 1.11% and 0.94%, which made the model look 12% low. The same circuit without KLU gave the figures above. Full scale over mismatch is an operating point, which KLU is not needed for, and it now runs without it (Run time with every block drawn).

@@ -1,7 +1,7 @@
 <!-- Written by `make records` (model/records.py, needs matplotlib). Edit the script, not this file. -->
 # Model records
 
-These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 35 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 12:39 UTC). The last comes from DC block runs of the extracted blocks that `make records` writes and runs itself under `build/records/`. Every analog block is simulated as extracted from its layout.
+These are the HOIST-stim records that take too long for CI. They were made by `make records` on 2026-12-21, a run of 46 s. The first three come from the Python model (`model/hoist_model.py`) with the parameters that `make model` fitted to block runs of the extracted core at each corner (2026-12-21 14:15 UTC). The last comes from DC block runs of the extracted blocks that `make records` writes and runs itself under `build/records/`. Every analog block is simulated as extracted from its layout.
 
 | corner | process | VDDA | VDD | temperature |
 |---|---|---|---|---|
@@ -42,13 +42,13 @@ This is the model's turn-on at each code with the pre-bias in use, into 5 kOhm p
 
 | code | tt charge (pC) | tt landing (mV) | slow charge (pC) | slow landing (mV) | fast charge (pC) | fast landing (mV) |
 |---|---|---|---|---|---|---|
-| 1 | -0.15 | +0.42 | -0.14 | +0.77 | -0.14 | +0.05 |
-| 2 | -0.52 | +0.75 | -0.54 | +1.46 | -0.46 | -0.18 |
-| 3 | -0.90 | +0.98 | -0.98 | +2.06 | -0.76 | -0.41 |
-| 4 | -1.28 | +1.13 | -1.43 | +2.60 | -1.03 | -0.73 |
-| 5 | -1.65 | +1.21 | -1.90 | +3.06 | -1.27 | -1.11 |
-| 6 | -2.01 | +1.22 | -2.38 | +3.45 | -1.47 | -1.57 |
-| 7 | -2.36 | +1.18 | -2.87 | +3.78 | -1.63 | -2.07 |
+| 1 | -0.21 | +0.42 | -0.20 | +0.78 | -0.20 | +0.05 |
+| 2 | -0.58 | +0.75 | -0.60 | +1.45 | -0.52 | -0.19 |
+| 3 | -0.96 | +0.99 | -1.04 | +2.06 | -0.81 | -0.42 |
+| 4 | -1.34 | +1.16 | -1.49 | +2.59 | -1.08 | -0.72 |
+| 5 | -1.71 | +1.25 | -1.96 | +3.05 | -1.32 | -1.11 |
+| 6 | -2.07 | +1.27 | -2.44 | +3.43 | -1.52 | -1.55 |
+| 7 | -2.42 | +1.25 | -2.93 | +3.76 | -1.68 | -2.05 |
 
 ![Terminal charge and vbp landing against code](turn_on.png)
 
