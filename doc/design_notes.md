@@ -455,7 +455,7 @@ The CPU time of the CI run of commit 8f68133 (`time bash .ci/run` on a clean clo
 | hoist_stim bench guard_powerup | 3 | 0.3 minutes summed over its runs |
 | hoist_stim bench logic | 1 | 0.1 minutes summed over its runs |
 
-On this machine one codes run at tt, code 7 takes 144 s of user time alone (the table above), against 243 s for the same run of the last landing on the machine of the review, before KLU. The CI time moves with what else the machine does: the run of commit 68fa151, the same benches with 40 fF kick capacitors, took 1586 s and 123.5 CPU-minutes of user time with nothing else running through its sign-off rows, and the run of commit 8f68133 took 2350 s and 161.3 CPU-minutes while a `make bench` (11.8 CPU-minutes) and the datasheet plots ran beside it. CLEAN_RUN
+On this machine one codes run at tt, code 7 takes 144 s of user time alone (the table above), against 243 s for the same run of the last landing on the machine of the review, before KLU. The CI time moves with what else the machine does: the run of commit 68fa151, the same benches with 40 fF kick capacitors, took 1586 s and 123.5 CPU-minutes of user time with nothing else running through its sign-off rows, and the run of commit 8f68133 took 2350 s and 161.3 CPU-minutes while a `make bench` (11.8 CPU-minutes) and the datasheet plots ran beside it. A last run of commit 023922b (the same circuit and benches, only documents changed), alone on the machine, took 2149 s and 153.5 CPU-minutes of user time, with hoist_stim SIGNOFF OPEN (only terminal_charge) and every block SIGNOFF PASS. So the 150 CPU-minute budget is met in one of three runs and missed by 3.5 and 11 CPU-minutes in the other two: the design sits at its edge, and the machine's own speed moves it by a quarter. The largest items that could still come down are the model bench with its fault (about 40 CPU-minutes over six runs) and the stim bench (about 48).
 
 ## Model mismatch inputs
 
