@@ -38,8 +38,3 @@ Xclkbuf clk 0 0 vddd vddd clk_dac sky130_fd_sc_hd__buf_2
 * DAC, its output probed by a 0 V source ahead of the load
 Xdut vdda vddd 0 iref iout clk_dac on0 on1 on2 on3 on4 on5 on6 pre0 pre1 pre2 oen shtn hoist_dac
 Vterm iout term 0
-
-* time-step limiter: its corners hold the step at 10 ns for 5 us around the
-* edge that enters stimulation (22.5 us)
-Vtick tick 0 pulse(0 1 22.4u 10n 10n 0 20n 255)
-Rtick tick 0 1Meg

@@ -25,12 +25,14 @@ def hd_cells():
     return Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def kit_section(process, rc):
-    """The kit's .lib section for a process, with the resistor and capacitor corner chosen apart."""
-    if rc == "nom":
-        return [f".lib {kit_lib()} {process}"]
+def kit_section(process, rc="nom"):
+    """The files of the kit's .lib section for a process, with the resistor and capacitor corner
+    chosen apart.
+
+    They are included one by one, because ngspice's .lib call reads the whole library and takes
+    about 8 s for what the includes load in 0.4 s."""
     combined = kit_lib().parent
-    rescap = "res_high__cap_high" if rc == "high" else "res_low__cap_low"
+    rescap = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[rc]
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{rc}.spice",

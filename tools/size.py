@@ -2,7 +2,6 @@
 """Pick device sizes from the gm/ID tables and write spice/hoist_sizes.spice."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from run_deck import kit_section
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_WIDTH = 10.0
@@ -119,7 +120,7 @@ def redraw_share(core, drawn, trial):
 def switch_on_deck(sizes, corner, netlists):
     """Code 7 entering STIM from SETUP: mirror, core, output switch and shifters, logic driven directly."""
     process, temp, vdda, vddd = CORNERS[corner]
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = "\n".join(kit_section(process))
     includes = "".join(f".include {path}\n" for path in netlists)
     shifters = [(f"on{k}", "stim", f"on_h{k}", f"on_hb{k}") for k in range(7)]
     shifters += [(f"pre{k}", "setup", f"pre_h{k}", f"pre_hb{k}") for k in range(3)]
@@ -127,7 +128,7 @@ def switch_on_deck(sizes, corner, netlists):
     shifter_lines = "".join(f"Xls_{name} vdda vddd 0 {drive} 0 {out} {outb} hoist_ls\n"
                             for name, drive, out, outb in shifters)
     return f"""switch-on of code 7 at {corner}
-.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}
+{kit}
 .temp {temp}
 .option num_threads=1
 .option klu

@@ -2,11 +2,12 @@
 """Sweep the g5v0d10v5 devices into gm/ID tables at the sign-off corners."""
 
 import argparse
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from run_deck import kit_section
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,7 +22,7 @@ QUANTITIES = ["id", "gm", "gds", "vth", "vdsat", "cgg"]
 def deck(corner, kind, length):
     process, temp, vdda = CORNERS[corner]
     model = DEVICES[kind]
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = "\n".join(kit_section(process))
     probe = f"@m.x1.m{model}"
     saves = " ".join(f"{probe}[{q}]" for q in QUANTITIES)
     lets = "\n".join(f"let {q} = abs({probe}[{q}])" for q in QUANTITIES)
@@ -39,7 +40,7 @@ def deck(corner, kind, length):
         vov = f"let vgs = {vdda} - v(g)"
 
     return f"""gm/ID sweep {kind} L={length} at {corner}
-.lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {process}
+{kit}
 .temp {temp}
 .option num_threads=1
 {bias}X1 d g s s {model} W={WIDTH} L={length} ad={area} as={area} pd={perimeter} ps={perimeter}
