@@ -457,6 +457,46 @@ The CPU time of the CI run of commit 8f68133 (`time bash .ci/run` on a clean clo
 
 On this machine one codes run at tt, code 7 takes 144 s of user time alone (the table above), against 243 s for the same run of the last landing on the machine of the review, before KLU. The CI time moves with what else the machine does: the run of commit 68fa151, the same benches with 40 fF kick capacitors, took 1586 s and 123.5 CPU-minutes of user time with nothing else running through its sign-off rows, and the run of commit 8f68133 took 2350 s and 161.3 CPU-minutes while a `make bench` (11.8 CPU-minutes) and the datasheet plots ran beside it. A last run of commit 023922b (the same circuit and benches, only documents changed), alone on the machine, took 2149 s and 153.5 CPU-minutes of user time, with hoist_stim SIGNOFF OPEN (only terminal_charge) and every block SIGNOFF PASS. So the 150 CPU-minute budget is met in one of three runs and missed by 3.5 and 11 CPU-minutes in the other two: the design sits at its edge, and the machine's own speed moves it by a quarter. The largest items that could still come down are the model bench with its fault (about 40 CPU-minutes over six runs) and the stim bench (about 48).
 
+### Simulations side by side
+
+The CPU time of a run depends on how many others run beside it. The same 14 us cut of the codes deck (tt, code 7) took 26 to 27 s of user time alone, 30 to 33 s with two copies at once, 34 to 38 s with four and 36 to 41 s with eight (ngspice `rusage`, 2026-12-21). Eight at once cost each run about 1.45 times its CPU time alone, and a two-core machine runs two. `.ci/run` therefore signs off with at most four simulations at a time (`signoff run -j 4`, or fewer on a smaller machine), which keeps CI well inside its 120 minutes of wall time.
+
+The build took more CPU than it needed. Each of the 42 gm/ID sweeps of `make tables` called the kit's `.lib` section, and ngspice reads the whole library for it: 8.3 s a sweep, against 0.16 s with the section's files included one by one and a table identical to the byte. `tools/run_deck.py` now writes the section as those includes, and the tables, the share sizing and `make bench` use it. `make tables` takes 15 s of CPU instead of 6.5 minutes, and `make size` 2.2 CPU-minutes for its twelve switch-on transients, with the same tables and the same sizes.
+
+Three more things were looked at and not kept.
+
+- The model's entry and held transients take most of the model bench, because their 2 ns step limit sets almost all of their 1,624 time points. With a 5 ns limit they took 704 points, but the model's overshoot into 5 kOhm alone at fast moved from 0.71% to 2.02% at code 7, and the row model_overshoot read 2.03 points against 2. Rerun with 1 ns and 0.5 ns limits, the same case read 0.49% and 0.55%, so the 2 ns runs are near the answer and the 5 ns runs are not: the model multiplies the difference of two held runs by the code, and coarser steps put that difference in the wrong place. A 10 ns limit with fine steps only in the first 100 ns read 2.36%. The limit stays at 2 ns.
+- At every clock edge about 40 time points fall in the 3 ns where the clock buffer, the clock shifter and the guard switch, and 25 more while the shifter's slow latch node (y, pulled up by its 1 um by 2 um PMOS) finishes rising. With the latch loads made 2 um by 0.5 um the points fell by 13%, which is not worth redrawing a shifter that every turn-on depends on. Without the sequencer's XSPICE instances ngspice stepped over the clock buffer's edge in 1 ns steps, and its output overshot to 1.9 V and rang, so the small steps are the edge's own.
+- The shifter fault was aimed at the compliance run (one run at slow, 40 s) instead of the three guard_clock runs. With the fault the DAC gives no current and the compliance bench gives no value, and sign-off counts a fault as caught only when an item of its row goes from pass to fail, not when it gives no value. The fault stays on guard_clock_errors.
+
+The stim, codes and balance decks carried a step limiter, a triangle source whose corners were to hold the step at 10 ns for 5 us around the stimulation edge. ngspice set a breakpoint at its first corner only, and the largest step inside the window was 100 ns, as everywhere else. It was removed. The codes run at slow, code 4 gave a terminal charge of -1.908228 pC against -1.908229 pC with it, and at fast, code 7 a whole-pulse charge of 0.9070738 pC against 0.9070347 pC.
+
+The CPU time of the CI run of commit d5f577f (`time bash .ci/run` on a clean clone with an empty HOME and a read-only copy of the shared folder, 2026-12-21; nothing else ran on the machine but file edits until the planted faults, during whose last five minutes a two-thread flow run of other work ran beside it), by configuration, and by bench of hoist_stim as the sum of its runs' wall times while four ran side by side (the model bench runs two simulations at a time):
+
+| configuration or bench | runs | time |
+|---|---|---|
+| `signoff run signoff/hoist_core.toml`, whole | | 1.9 CPU-minutes of user time (74 s wall) |
+| `signoff run signoff/hoist_guard.toml`, whole | | 1.0 CPU-minutes of user time (23 s wall) |
+| `signoff run signoff/hoist_ls.toml`, whole | | 0.4 CPU-minutes of user time (13 s wall) |
+| `signoff run signoff/hoist_mirror.toml`, whole | | 1.4 CPU-minutes of user time (43 s wall) |
+| `signoff run signoff/hoist_outsw.toml`, whole | | 0.3 CPU-minutes of user time (14 s wall) |
+| `signoff run signoff/hoist_stim.toml`, whole | | 122.5 CPU-minutes of user time (2423 s wall) |
+| hoist_stim bench stim | 3 | 37.2 minutes summed over its runs |
+| hoist_stim bench codes | 9 | 18.8 minutes summed over its runs |
+| hoist_stim bench model | 3 | 13.9 minutes summed over its runs |
+| hoist_stim bench balance | 1 | 6.2 minutes summed over its runs |
+| hoist_stim bench guard_clock | 3 | 4.3 minutes summed over its runs |
+| hoist_stim bench guard_supply | 3 | 4.0 minutes summed over its runs |
+| hoist_stim bench flow | 1 | 3.0 minutes summed over its runs |
+| hoist_stim bench fullscale | 120 | 2.7 minutes summed over its runs |
+| hoist_stim bench linearity | 40 | 2.3 minutes summed over its runs |
+| hoist_stim bench compliance | 1 | 0.9 minutes summed over its runs |
+| hoist_stim bench guard_powerup | 3 | 0.2 minutes summed over its runs |
+| hoist_stim bench logic | 1 | 0.1 minutes summed over its runs |
+| hoist_stim faults: the model bench at three corners, three guard_clock runs, the logic bench | 7 | 753 s of wall time |
+
+The whole run took 2661 s and 131.0 CPU-minutes of user time. Every block configuration ended SIGNOFF PASS, and hoist_stim SIGNOFF OPEN with only terminal_charge failing, its three faults caught. On this machine, the same day, one codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine) took 172 s of user time, against 243 s on the machine of the review before KLU and 144 s here earlier in the day, so a reader can scale the CI time by the ratio of that run on another machine. The run before it, of commit 2c74455 with the shifter fault aimed at compliance (the only difference), took 2370 s and 110.1 CPU-minutes, with its stim runs at 27.0 minutes together against 37.2 here: the machine's speed still moves the total by about a sixth, and the budget of 150 CPU-minutes now has 19 to 40 minutes in hand.
+
 ## Model mismatch inputs
 
 The model record of full scale over mismatch read 0.74 to 0.88% one sigma where the 40 transistor samples of the full-scale row read 0.94 to 1.11%. Its inputs came from 40 separate copies each of a unit, of MD with its cascodes and of the NMOS pair, and MD carries most of the random error, so the 11% uncertainty of a 40-copy sigma on MD alone could explain much of it (an earlier run with other seeds had put MD at 0.96 to 1.04%). The model bench now runs 400 copies of MD (in decks of 60, each with its own seed, about 30 s more a corner) and keeps 40 of the unit and of the pair. In the `.ci/run` of commit 8f68133 that gave MD 0.84% (tt), 0.92% (slow) and 0.78% (fast), and the model record (`model/records.py` on that run's parameters, the Model records) gives 0.899%, 0.979% and 0.830% of full scale. The 40 transistor samples of the same run read 0.869%, 0.940% and 0.807%, so the model is 3 to 4% above them at every corner.
