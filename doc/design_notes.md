@@ -52,7 +52,7 @@ The 40-sample linearity run at tt with M1 at L = 1 um (`signoff sim signoff/hois
 The first whole `signoff run` gave no value for any stim row: the bench had a 6 minute time-out (`minutes = 6`), and with all eight cores busy the three stim corners had not finished. The stim bench now has 20 minutes, and the next run finished every row.
 
 
-The stim bench took 4 min 48 s at tt with a 10 ns step limit over the whole 234 us run, and 6 min 34 s with the real guard. Each clock edge costs about 60 time points in the hd buffers and shifters and 30 more in the guard's delay nodes. A pulse source whose corners hold the step at 10 ns for 5 us around the stimulation entry, with 100 ns elsewhere, leaves the stim run near 7 min at tt. This is above the 2 min a transient of the plan's run-time table, and is open. A whole `.ci/run` on a clean clone took 731 s on 8 cores, the sign-off part running the three stim corners side by side.
+The stim bench took 4 min 48 s at tt with a 10 ns step limit over the whole 234 us run, and 6 min 34 s with the real guard. Each clock edge costs about 60 time points in the hd buffers and shifters and 30 more in the guard's delay nodes. A pulse source whose corners were to hold the step at 10 ns for 5 us around the stimulation entry, with 100 ns elsewhere, left the stim run near 7 min at tt. That source later turned out never to have held the step, and it was removed (Simulations side by side, below). This is above the 2 min a transient of the plan's run-time table, and is open. A whole `.ci/run` on a clean clone took 731 s on 8 cores, the sign-off part running the three stim corners side by side.
 
 ## Guard bias 25% low at the slow corner
 
