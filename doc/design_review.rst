@@ -313,3 +313,20 @@ before this round. It is now split between iarr and iout, 30 fF on each.
      - minor
      - not fixed: every crossing tried is within 0.5% (0.24 to 0.45%)
      - mirror_sinks at the crossings (not run in CI)
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - README's 1 pC whole-pulse claim had no conditions; code 7 misses it
+       with slow transistors at 85 C, 3.0 V and typical at 85 C, 3.6 V
+     - minor
+     - names its three corners and both cases
+     - documents only, no run

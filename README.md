@@ -4,7 +4,7 @@ HOIST-stim is the stimulation current DAC of a sub-millimetre, wirelessly powere
 
 The unit gate line vbp is held slightly high during setup by a replica of the diode branch, switched in by binary segments of one, two and four unit shares. When the units turn on, each gate gives up its channel and overlap charge to vbp, and that charge lands the line on its bias instead of below it. The cascode gate line vbc gets the opposite treatment: the M2 gates falling from VDDA would lift it, so a capacitor per unit share on each pre-bias segment pulls the same charge back out at the same edge. iarr is clamped to ground until the short opens, so the output switch never closes onto a charged node, and the output switch opens one clock after the units turn off, so the units' tail and iarr's own charge reach the electrode. A stopped clock, a lost logic supply or an odd command never leaves current flowing: a clock-present guard forces every level shifter to its safe state, in which the units are off, the output switch is open and the short is closed.
 
-The diode branch MD runs at three times the reference, as three unit fingers at 30 uA in the centre of the array's common centroid. That triples its matching area without a new device, so full scale holds 5% over mismatch, and it recovers vbp from the turn-on three times as fast, so a short pulse delivers the charge that its code asks for within 1 pC.
+The diode branch MD runs at three times the reference, as three unit fingers at 30 uA in the centre of the array's common centroid. That triples its matching area without a new device, so full scale holds 5% over mismatch, and it recovers vbp from the turn-on three times as fast, so at the tt, slow and fast corners a short pulse delivers the charge that its code asks for within 1 pC. It does not hold over the whole of the specification's ranges: with slow transistors at 85 C and VDDA at 3.0 V, or with typical transistors at 85 C and VDDA at 3.6 V, a 20 us pulse at code 7 delivers more than 1 pC over its charge (extracted blocks, in runs that none of the project's benches makes).
 
 The short stays closed in IDLE as well as in SHORT, so an electrode that the SHORT phase leaves partly charged (it discharges through the tissue resistance, about 82% left after 100 us into 100 nF and 5 kOhm) goes on balancing between pulses.
 
