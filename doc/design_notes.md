@@ -497,6 +497,8 @@ The CPU time of the CI run of commit d5f577f (`time bash .ci/run` on a clean clo
 
 The whole run took 2661 s and 131.0 CPU-minutes of user time. Every block configuration ended SIGNOFF PASS, and hoist_stim SIGNOFF OPEN with only terminal_charge failing, its three faults caught. On this machine, the same day, one codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine) took 172 s of user time, against 243 s on the machine of the review before KLU and 144 s here earlier in the day, so a reader can scale the CI time by the ratio of that run on another machine. The run before it, of commit 2c74455 with the shifter fault aimed at compliance (the only difference), took 2370 s and 110.1 CPU-minutes, with its stim runs at 27.0 minutes together against 37.2 here: the machine's speed still moves the total by about a sixth, and the budget of 150 CPU-minutes now has 19 to 40 minutes in hand.
 
+A clean-clone `.ci/run` of commit e44b01f (a README sentence and a design review row changed, nothing that CI builds or simulates), with an empty HOME and no shared folder beside the clone, took 2720 s and 135.7 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-22), with nothing else on the machine. Every block configuration ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN with only terminal_charge, its three faults caught; the lock item read not applicable there, and `signoff lock` in the working copy beside the shared folder printed LOCK PASS. One codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine, right after) took 164.6 s of user time.
+
 ## Model mismatch inputs
 
 The model record of full scale over mismatch read 0.74 to 0.88% one sigma where the 40 transistor samples of the full-scale row read 0.94 to 1.11%. Its inputs came from 40 separate copies each of a unit, of MD with its cascodes and of the NMOS pair, and MD carries most of the random error, so the 11% uncertainty of a 40-copy sigma on MD alone could explain much of it (an earlier run with other seeds had put MD at 0.96 to 1.04%). The model bench now runs 400 copies of MD (in decks of 60, each with its own seed, about 30 s more a corner) and keeps 40 of the unit and of the pair. In the `.ci/run` of commit 8f68133 that gave MD 0.84% (tt), 0.92% (slow) and 0.78% (fast), and the model record (`model/records.py` on that run's parameters, the Model records) gives 0.899%, 0.979% and 0.830% of full scale. The 40 transistor samples of the same run read 0.869%, 0.940% and 0.807%, so the model is 3 to 4% above them at every corner.
