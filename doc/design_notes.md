@@ -495,9 +495,9 @@ The CPU time of the CI run of commit d5f577f (`time bash .ci/run` on a clean clo
 | hoist_stim bench logic | 1 | 0.1 minutes summed over its runs |
 | hoist_stim faults: the model bench at three corners, three guard_clock runs, the logic bench | 7 | 753 s of wall time |
 
-The whole run took 2661 s and 131.0 CPU-minutes of user time. Every block configuration ended SIGNOFF PASS, and hoist_stim SIGNOFF OPEN with only terminal_charge failing, its three faults caught. On this machine, the same day, one codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine) took 172 s of user time, against 243 s on the machine of the review before KLU and 144 s here earlier in the day, so a reader can scale the CI time by the ratio of that run on another machine. The run before it, of commit 2c74455 with the shifter fault aimed at compliance (the only difference), took 2370 s and 110.1 CPU-minutes, with its stim runs at 27.0 minutes together against 37.2 here: the machine's speed still moves the total by about a sixth, and the budget of 150 CPU-minutes now has 19 to 40 minutes in hand.
+The whole run took 2661 s and 131.0 CPU-minutes of user time. Every block configuration ended SIGNOFF PASS, and hoist_stim SIGNOFF OPEN with only terminal_charge failing, its three faults caught. On this machine, the same day, one codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine) took 172 s of user time, against 243 s on the machine of the review before KLU and 144 s here earlier in the day, so a reader can scale the CI time by the ratio of that run on another machine. The run before it, of commit 2c74455 with the shifter fault aimed at compliance (the only difference), took 2370 s and 110.1 CPU-minutes, with its stim runs at 27.0 minutes together against 37.2 here: the machine's speed still moves the total by about a sixth, and those two runs left 19 to 40 of the budget's 150 CPU-minutes in hand.
 
-A clean-clone `.ci/run` of commit e44b01f (a README sentence and a design review row changed, nothing that CI builds or simulates), with an empty HOME and no shared folder beside the clone, took 2720 s and 135.7 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-22), with nothing else on the machine. Every block configuration ended SIGNOFF PASS and hoist_stim SIGNOFF OPEN with only terminal_charge, its three faults caught; the lock item read not applicable there, and `signoff lock` in the working copy beside the shared folder printed LOCK PASS. One codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine, right after) took 164.6 s of user time.
+A clean-clone `.ci/run` of commit 77b27e8 (since d5f577f only documents changed, nothing that CI builds or simulates), in a scratch folder beside a read-only copy of the shared folder, with an empty HOME, took 2957 s and 148.2 CPU-minutes of user time on 8 cores (`time bash .ci/run`, 2026-12-22), with nothing else on the machine. Every block configuration ended SIGNOFF PASS, their lock items passed, and hoist_stim ended SIGNOFF OPEN with only terminal_charge, its three faults caught. An earlier run of commit e44b01f the same day, the same sources but with no shared folder beside the clone (so the lock items read not applicable), took 2720 s and 135.7 CPU-minutes. One codes run at tt, code 7 (`signoff sim signoff/hoist_stim.toml codes --corner tt --at code=7`, alone on the machine, between the two) took 164.6 s of user time. The same sources thus moved by 12.5 CPU-minutes from one run to the next, and the later run left 1.8 CPU-minutes of the 150 in hand: on a day when this machine runs slow, the budget is met only just.
 
 ## Model mismatch inputs
 
